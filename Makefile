@@ -1,0 +1,27 @@
+# Cirtri: the acquisition channel's jobs. Every simulation goes through signoff (see README).
+#   make sim    the main job: every bench of the channel once at typical, one table
+#   make test   signoff run, whole, on each configuration in signoff/, then the pending list
+SHELL := /bin/bash
+BENCHES := gain noise tune thd thd08 cmrr power stab startup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PDK_ROOT ?= /opt/pdk
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: sim test lock tools
+tools:
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+sim: tools
+	signoff sim signoff/cirtri.toml $(BENCHES) --corner tt --samples 0
+	@echo; echo "Channel at typical (tt, 1.8 V, 27 C), schematic, signoff/cirtri.toml:"
+	@cat build/signoff/cirtri.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+
+test: tools
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	 echo; echo "== signoff/pending (unmet or not built yet):"; cat signoff/pending; exit $$rc
+
+# the project's copy of the lead's lock (never edited here)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
