@@ -89,14 +89,30 @@ XM24 s1r  outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 $ sense triode, ga
 XM25 s1r  outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 $ sense triode, gate at outn
 XM26 n28  vb   s1r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8   $ common gate, holds the sense Vsd; 32 um^2: its dVt is a share of Vsd
 XM28 n28  n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ sense current diode; 30 um^2, moderate inversion for matching
-XM30 cmo  n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ inverts the sense current into the cmo diode
-XM32a cmo cmo  m32 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12   $ cmo diode, 2 in series (L 24): Vsg = |Vtp| + V0 target
-XM32b m32 cmo  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+* The sense current reaches the cmo diode 3:1 (three units of M30 into three parallel diode stacks):
+* the diode's Vsg and the CMFB's DC gain are those of one unit, but the pole at cmo (the diode's gm
+* against the triode gates it drives, three OTAs' worth on n1 in the biquad) sits three times higher.
+* Without it the biquad's n1 common-mode loop had 34.6 deg at vt_hi (stab bench, tt).
+XM30a cmo n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ inverts the sense current into the cmo diode, unit 1 of 3
+XM30b cmo n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ unit 2 of 3 (own instance: own mismatch draw)
+XM30c cmo n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ unit 3 of 3
+XM32a cmo cmo  m32a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12  $ cmo diode stack 1 of 3, 2 in series (L 24): Vsg = |Vtp| + V0 target
+XM32b m32a cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM32c cmo cmo  m32c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12  $ stack 2 of 3
+XM32d m32c cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM32e cmo cmo  m32e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12  $ stack 3 of 3
+XM32f m32e cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
 XM35 s3r  vcm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 $ reference triode, gate at vcm (as M24)
 XM36 s3r  vcm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 $ reference triode, gate at vcm (as M25)
 XM37 n29  vb   s3r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8   $ as M26
 XM29 n29  n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ as M28
-XM31 vgf  n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ as M30
-XM33a vgf vgf  m33 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12   $ vgf diode (CMFF gates), as M32
-XM33b m33 vgf  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM31a vgf n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20    $ as M30a-c (3:1 into three stacks)
+XM31b vgf n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20
+XM31c vgf n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20
+XM33a vgf vgf  m33a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12  $ vgf diode (CMFF gates), as M32a-f
+XM33b m33a vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM33c vgf vgf  m33c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM33d m33c vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM33e vgf vgf  m33e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
+XM33f m33e vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12
 .ends bdota
