@@ -4,9 +4,13 @@ startup: settling from a 10 us supply ramp with iref present, at the 10 kHz sett
 * (uic) while vdd and the electrodes' common mode ramp from zero in 10 us. Settled: the common modes of
 * the channel's outputs, of the preamplifier's outputs and of the biquad's n1 each within 25 mV of
 * their known-good values, and the supply current within 5% of its own, from then to the end of the
-* 20 ms run. A run that ends unsettled prints settle_ms = 1000 (a failing figure), says so, and the
+* 12 ms run (past the row's 10 ms). A run that ends unsettled prints settle_ms = 1000 (a failing figure), says so, and the
 * worst vt is the figure.
 .include $ROOT/bench/lib/channel.spice
+* Tolerances for the start-up transient alone: with the defaults (under signoff's hsa compatibility)
+* 2 ms of this transient took over 5 minutes, and one corner's run passed the bench's time limit;
+* with these 0.5 ms took 18 s. They are far finer than what the check reads (25 mV, 5%).
+.option reltol=1e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15 itl4=50
 .include $ROOT/bench/lib/fc10k.spice
 .include $ROOT/bench/lib/probes.spice
 .control
@@ -44,7 +48,7 @@ while su_i lt 3
   alterparam ramp0 = 0
   reset
   save outp outn xdut.pa_p xdut.pa_n $su_n1p $su_n1n i(vdd)
-  tran 10u 20m 0 20u uic
+  tran 10u 12m 0 20u uic
   let su_bad = (abs((v(outp) + v(outn))/2 - su_cmo) gt 0.025)
   let su_bad = su_bad | (abs((v(xdut.pa_p) + v(xdut.pa_n))/2 - su_cmp) gt 0.025)
   let su_bad = su_bad | (abs((v($su_n1p) + v($su_n1n))/2 - su_cmn1) gt 0.025)

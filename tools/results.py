@@ -44,7 +44,7 @@ def main():
     def per_corner(bench, name, unit, label, row=None, nd=3, corners=CORNERS):
         vals = {c: figures(bench, c)[name] for c in corners}
         cells = ", ".join(f"{fmt(vals[c], nd)} ({c})" for c in corners)
-        st = status.get(row, "-") if row else "recorded"
+        st = status.get(row, "stretch: gates nothing") if row else "recorded"
         rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", st))
         return vals
 
@@ -65,6 +65,12 @@ def main():
     rows.append(("CMRR at 50 Hz, worst of the mismatch samples",
                  f"{fmt(worst['cmrr_db'])} (worst of {len(cm)})", "dB", "cmrr, tt, fixed seeds", status.get("cmrr", "-")))
     rows.append(("Output offset, untrimmed, largest of the same samples", fmt(offs), "mV", "cmrr, tt, fixed seeds", "recorded"))
+    rows.append(("Peaking above the 1 kHz gain, worst sample (project row)", fmt(max(f["peak_db"] for f in cm)),
+                 "dB", "cmrr, tt, fixed seeds", status.get("peaking", "-")))
+    rows.append(("Common-mode error from vcm, worst sample (project row)", fmt(max(f["cm_err_mv"] for f in cm)),
+                 "mV", "cmrr, tt, fixed seeds", status.get("cm_mismatch", "-")))
+    rows.append(("Largest Vsb at rest, worst sample", fmt(max(f["vsb_rest_max_v"] for f in cm)),
+                 "V", "cmrr, tt, fixed seeds", "recorded"))
     per_corner("power", "power_uw", "uW", "Supply power (worst over the span)", "power", corners=["tt"])
     for name, label in [("pm_preamp", "Phase margin, preamplifier loop"),
                         ("pm_preamp_cm", "Phase margin, preamplifier CMFB"),

@@ -22,7 +22,16 @@ judged by the project's sign-off tool over five corners and a fixed-seed mismatc
 <!-- results:end -->
 
 Rows not met stand in [signoff/pending](signoff/pending) with their best figure; rows, cells and faults
-not built yet are listed there too.
+not built yet are listed there too. This first cut is the whole channel as schematic transistors: the
+body-driven OTA is not drawn or extracted yet, the model (and its row model_fc), the overload bench,
+the datasheet and the planted faults are not built yet, and the pseudo-resistors' noise is not
+simulated (the kit's junctions carry no noise in ngspice). The design review's findings and what
+covers each are in [docs/review.md](docs/review.md); design failures met, with cause and fix, in
+[docs/notes/](docs/notes/), with the Vtune span (vt = vdd - vtune from 0.04 to 0.24 V) and the
+per-block current and noise breakdown against the architecture's budgets.
+
+Vtune is referenced to vdd: the filter's cutoff follows vt = vdd - vtune, which is the triode pairs'
+source-drain voltage, and the same span of vt holds at every supply and corner.
 
 ## Set-up and the two commands
 
