@@ -13,10 +13,11 @@ tools:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
+# the table is printed whether or not every row is met; the exit code is signoff's
 sim: tools
-	signoff sim signoff/cirtri.toml $(BENCHES) --corner tt --samples 0
-	@echo; echo "Channel at typical (tt, 1.8 V, 27 C), schematic, signoff/cirtri.toml:"
-	@cat build/signoff/cirtri.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+	@rc=0; signoff sim signoff/cirtri.toml $(BENCHES) --corner tt --samples 0 || rc=$$?; \
+	 echo; echo "Channel at typical (tt, 1.8 V, 27 C), schematic, signoff/cirtri.toml:"; \
+	 cat build/signoff/cirtri.sim.$(subst $(space),+,$(BENCHES))/spec/table.md && exit $$rc
 
 test: tools
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

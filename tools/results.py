@@ -9,6 +9,7 @@ Usage: python3 tools/results.py [--check]   (--check prints the table and writes
 import json
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -81,8 +82,10 @@ def main():
     per_corner("gain", "vcm_v", "V", "vcm (the output common mode, for the ADC)")
     per_corner("gain", "hp_hz", "Hz", "High-pass corner")
 
-    lines = [f"Made by `python3 tools/results.py` from a whole `signoff run {CONFIG}` (verdict: {verdict}); "
-             "transistors, schematic netlists; status is signoff's for the row.", "",
+    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h %s"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    lines = [f"Made by `python3 tools/results.py` from a whole `signoff run {CONFIG}` (verdict: {verdict}) "
+             f"at commit {commit}; transistors, schematic netlists; status is signoff's for the row.", "",
              "| Figure | Value (corner) | Unit | Bench, corners | Status |", "|---|---|---|---|---|"]
     lines += [f"| {a} | {b} | {c} | {d} | {e} |" for a, b, c, d, e in rows]
     table = "\n".join(lines)

@@ -19,5 +19,5 @@ README's table; the circuits are schematic netlists (nothing is drawn yet).
 | R9 the 4 uVrms noise stretch does not fit 160 uW | Row noise_stretch (stretch, gates nothing) | Unmet as expected: 4.97 uVrms at tt; listed under noise_stretch in signoff/pending (signoff refuses a pending row on a stretch row, so under a key of the project's own) |
 | R10 THD shares did not add up | thd bench prints the channel's THD and, from the same run, the preamplifier's own | Row thd met: -44.5 to -49.8 dB (limit -40). The preamplifier's own THD is -61.9 to -93.3 dB (ss_cold the worst, above its -55 dB share). The biquad misses its -48 dB share at tt, ss_hot, ss_cold and ff_cold (a hand split from the two figures): the body-driven devices' drain junctions set the hot corners' HD3 (docs/notes/bdota-hd3-junctions.md) |
 | S1 three CMFB amplifiers on n1 fight under mismatch and can switch off the damping OTA | biquad.spice drives vg of OTAs 1, 2 and 3 from OTA 2's cmo alone; project rows peaking (cmrr.peak_db at most 1 dB) and cm_mismatch (cmrr.cm_err_mv at most 50 mV) over the CMRR row's 30 fixed-seed samples, with fc set to 10 kHz in each | Fixed for peaking: worst 0.008 dB in 30 samples; every sample tunes to 10.0 kHz. The single loop on n1 needed its cmo pole moved (biquad-n1-cm-margin). cm_mismatch missed: 60.6 mV worst sample, pending with its attempts (docs/notes/bdota-cm-mismatch.md) |
-| S2 the start-up row passes if the channel settles in a wrong state | bench/startup.sp: settled means each common mode (outputs, preamplifier, n1) within 25 mV and the supply current within 5% of the operating point at the same corner and vt, to the end of the run; that operating point must itself hold every common mode within 50 mV of vcm, else the run fails | Fixed in the bench. Row startup met at every corner: 0.16 to 0.23 ms (figures in the README's table) |
+| S2 the start-up row passes if the channel settles in a wrong state | bench/startup.sp: settled means each common mode (outputs, preamplifier, n1) within 25 mV and the supply current within 5% of the operating point at the same corner and vt, to the end of the run; that operating point must itself hold every common mode within 50 mV of vcm, else the run fails | Fixed in the bench. Row startup met at every corner: 0.14 to 0.21 ms, worst of the three vt points at each (whole run) |
 | S3 stability and power measured at an unstated Vtune | stab and startup run at vt_lo, the 10 kHz setting and vt_hi and report the worst; power reports the worst of vt_lo, mid-span and vt_hi | Fixed in the benches. Power 150 uW at tt, worst at vt_hi (row met, limit 160); the n1 CM margin is least at vt_hi, as the case predicted |
