@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: sim test lock tools
+.PHONY: sim test lock tools results plots
 tools:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
@@ -26,3 +26,9 @@ test: tools
 # the project's copy of the lead's lock (never edited here)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# after make test: the README's table and the plots in docs/plots (generated; plots need matplotlib)
+results:
+	python3 tools/results.py
+plots:
+	python3 tools/plots.py

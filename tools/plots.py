@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Draws the channel's main curves from a whole `signoff run signoff/cirtri.toml` (make test):
+the -3 dB frequency against vt = vdd - vtune at each corner (the tune bench's points) and the
+input-referred noise shares of each block at each corner (the noise bench's post script).
+Writes docs/plots/tune.png and docs/plots/noise.png (generated files: rerun after make test).
+Usage: python3 tools/plots.py [RUN_DIR]   (default build/signoff/cirtri)
+Needs matplotlib (pip install matplotlib); CI does not run it."""
+import pathlib
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUN = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/cirtri"
+OUT = ROOT / "docs/plots"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+POINT = re.compile(r"^point vt = (\S+) V: fc = (\S+) Hz")
+FIG = re.compile(r"^(vn_\w+_uvrms) = (\S+)$")
+
+
+def read(path, pattern):
+    if not path.exists():
+        raise SystemExit(f"plots: no {path}; run `make test` first")
+    found = [m.groups() for m in map(pattern.match, path.read_text().splitlines()) if m]
+    if not found:
+        raise SystemExit(f"plots: nothing to read in {path}")
+    return found
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for c in CORNERS:
+        pts = [(float(v), float(f) / 1e3) for v, f in read(RUN / "spec/tune" / c / "run.log", POINT)]
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], marker="o", ms=3, label=c)
+    ax.axhspan(5, 10, color="0.9", zorder=0, label="5 to 10 kHz")
+    ax.set_xlabel("vt = vdd - vtune (V)")
+    ax.set_ylabel("-3 dB frequency (kHz)")
+    ax.set_title("Cirtri: cutoff over the Vtune span (tune bench)", fontsize=10)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "tune.png")
+
+    keys = [("vn_preamp_ota_uvrms", "preamp OTA"), ("vn_biquad_uvrms", "biquad"),
+            ("vn_electrodes_uvrms", "electrodes")]
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    width = 0.25
+    for i, (k, label) in enumerate(keys):
+        vals = []
+        for c in CORNERS:
+            figs = dict(read(RUN / "spec/noise" / c / "post.log", FIG))
+            vals.append(float(figs[k]))
+        ax.bar([j + (i - 1) * width for j in range(len(CORNERS))], vals, width, label=label)
+    ax.set_xticks(range(len(CORNERS)), CORNERS)
+    ax.set_ylabel("uVrms, 10 Hz to 10 kHz, input-referred")
+    ax.set_title("Cirtri: noise shares at the 10 kHz setting (noise bench)", fontsize=10)
+    ax.grid(True, axis="y", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "noise.png")
+
+
+if __name__ == "__main__":
+    main()
