@@ -10,7 +10,7 @@ README's table; the circuits are schematic netlists (nothing is drawn yet).
 |---|---|---|
 | R1 vtune absolute while the triode sources sit on vdd | Benches write `Vtune vdd vtune {vt}`; one span of vt = vdd - vtune, 0.04 to 0.24 V at every corner (bench/lib/span.spice, docs/notes/vt-span.md); tune bench at every corner, failing a run where any point's output or preamplifier common mode lies over 50 mV from vcm, its passband gain under 30 dB or its fc is not found | Met at all five corners: fc 2.20 to 3.63 kHz at vt_lo, 11.6 to 18.6 kHz at vt_hi; rows tune_low and tune_high pass; every common mode within 5 mV of vcm over the span |
 | R2 no headroom for the level shifters' pull-ups | vcm made in the bias block by a replica of the level shifter hung from vdd - 0.25 V made without a poly-resistor drop (cir/bias.spice); thd bench prints vsb_max_v over all 16 body-driven devices; thd08 prints it too | Row vsb met: 0.384 to 0.391 V against 0.4 V, little margin. Bodies at vdd - 0.250 V +- 5 mV at every corner (dev/bdota op bench). Under mismatch the bodies leave the +-25 mV window: largest Vsb at rest 0.325 V in 30 samples (cmrr bench), tied to the open cm_mismatch row. 0.8 Vpp reaches 0.476 V: the inner-rail mode is not built |
-| R3 filter OTA noise share at 9 uA and 0.3-1.3 uS | C1 = 20 pF, C2 = 40 pF per side; 12 uA budget per bdota; sinks of 513 um^2 at about 0.3 V overdrive; regulation-amplifier inputs 200 um^2; noise bench at every corner with a per-block breakdown (bench/noise_groups.py) | Row noise met: 4.30 to 5.88 uVrms (worst ff_hot). The biquad's share is over its 3.5 uVrms budget at the fast corners (4.38 ff_cold, 4.44 ff_hot) and under it elsewhere; the preamplifier's OTA share is 2.95 to 3.32 uVrms (budget 3.8). Breakdown in docs/notes/budgets-first-cut.md |
+| R3 filter OTA noise share at 9 uA and 0.3-1.3 uS | C1 = 20 pF, C2 = 40 pF per side; 12 uA budget per bdota; sinks of 513 um^2 sized for an overdrive near 0.3 V; regulation-amplifier inputs 200 um^2; noise bench at every corner with a per-block breakdown (bench/noise_groups.py) | Row noise met: 4.30 to 5.88 uVrms (worst ff_hot). The biquad's share is over its 3.5 uVrms budget at the fast corners (4.38 ff_cold, 4.44 ff_hot) and under it elsewhere; the preamplifier's OTA share is 2.95 to 3.32 uVrms (budget 3.8). Breakdown in docs/notes/budgets-first-cut.md |
 | R4 pseudo-resistors collapse at ff_hot | Series stacks of long PMOS pseudo-resistors (cir/preamp.spice); gain bench prints the high-pass corner; noise row at ff_hot; cmrr samples include the pseudo-resistors' mismatch | High-pass corner 0.115 to 0.394 Hz (at most 1 Hz) at every corner; the tt and ss_cold values are bounded by ngspice's gmin, not the devices (docs/notes/preamp-simulation-limits.md). Their noise is not simulated: the kit's junctions carry no noise in ngspice, so .noise gives 2e-5 uVrms; by hand 0.25 to 0.35 uVrms at ff_hot (budget 0.5). CMRR worst of 30 samples 85.3 dB |
 | R5 model ignores the MIM corner and the OTA's output conductance | The model bench (not built) | Not built yet: cirtri:spec:model_fc and cirtri_model stand in signoff/pending (step 3) |
 | R6 tuning span ignores the MIM corner | Span chosen with the corners' cap = high/low in every run; bdota gm covers 0.44 to 2.99 uS over the corners | tune_low and tune_high met at all five corners (slow corners, cap high, reach 11.6 and 13.8 kHz at vt_hi) |

@@ -23,3 +23,8 @@ offset that balances M1 against the CMFF branch and sinks becomes a larger CM er
 diode fed by k times the sense current less (k - 1) times the reference current (gain k at the same
 diode, k = 3 costs about 0.5 uA), with the CM loop's phase margin rechecked in the biquad, where one
 cmo drives three OTAs' gates. Not tried.
+
+**Later.** After the 3:1 cmo mirror made for the n1 common-mode loop's margin (note
+biquad-n1-cm-margin), the whole run's cmrr bench (30 fixed-seed samples at tt, in the channel, fc set to
+10 kHz) reads a common-mode error of 6.8 to 60.6 mV: one sample over the 50 mV of the project row
+cm_mismatch, which stays pending.
