@@ -49,11 +49,9 @@ def main():
             ("vn_electrodes_uvrms", "electrodes")]
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     width = 0.25
+    shares = {c: dict(read(RUN / "spec/noise" / c / "post.log", FIG)) for c in CORNERS}
     for i, (k, label) in enumerate(keys):
-        vals = []
-        for c in CORNERS:
-            figs = dict(read(RUN / "spec/noise" / c / "post.log", FIG))
-            vals.append(float(figs[k]))
+        vals = [float(shares[c][k]) for c in CORNERS]
         ax.bar([j + (i - 1) * width for j in range(len(CORNERS))], vals, width, label=label)
     ax.set_xticks(range(len(CORNERS)), CORNERS)
     ax.set_ylabel("uVrms, 10 Hz to 10 kHz, input-referred")

@@ -11,6 +11,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/cirtri"
@@ -39,13 +40,22 @@ def fmt(v, nd=3):
 def main():
     report = json.loads((RUN / "report.json").read_text())
     status = {i["name"]: i["status"] for i in report["checks"]["spec"]["items"]}
+    limits = tomllib.loads((ROOT / "signoff/cirtri.limits.toml").read_text())
+    stretch = {r["name"] for r in limits["spec"] if r.get("stretch")}
     verdict = report["verdict"]
     rows = []
 
     def per_corner(bench, name, unit, label, row=None, nd=3, corners=CORNERS):
         vals = {c: figures(bench, c)[name] for c in corners}
         cells = ", ".join(f"{fmt(vals[c], nd)} ({c})" for c in corners)
-        st = status.get(row, "stretch: gates nothing") if row else "recorded"
+        if row is None:
+            st = "recorded"
+        elif row in status:
+            st = status[row]
+        elif row in stretch:
+            st = "stretch: gates nothing"
+        else:
+            raise SystemExit(f"results: row {row} is neither in the run's report nor a stretch row")
         rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", st))
         return vals
 
