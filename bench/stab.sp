@@ -28,6 +28,7 @@ xbq pa_p pa_n outp outn vtune vcm ib_f1 ib_f2 ib_f3 ib_f4 vdd 0
 + r_n1 f_n1 r_1_2 f_1_2 r_2_2 f_2_2 r_3_2 f_3_2
 + cmo_3 f_n1 r_1_3 f_1_3 r_2_3 f_2_3 r_3_3 f_3_3
 + r_o4 f_o4 r_1_4 f_1_4 r_2_4 f_2_4 r_3_4 f_3_4 biquad_open
+xw vcm ib_pre ib_f1 ib_f2 ib_f3 ib_f4 pa_p pa_n 0 cirtri_wires
 * probes: preamplifier's differential loop (two sides in antiphase)
 vx_pd_p j_pd_p f_pd_p dc 0
 vy_pd_p j_pd_p r_pd_p dc 0 ac {a_pd}

@@ -33,35 +33,35 @@
 * --- master, 1.0 uA: two 0.5 uA units (separate instances) under one low-Vt cascode ---
 * units W=2 L=16: 32 um^2 each for matching (output current sigma 0.3-0.7%, bias_op, tt, 5 samples),
 * moderate inversion at 0.5 uA
-XM0a x0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM0b x0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
+XM0a x0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0b x0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cascode: low-Vt, W/L = 8 (weak inversion), gate on iref, so Vds(units) = Vgs(unit) - Vgs(cascode)
-XMc0 iref iref x0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XMc0 iref iref x0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * --- outputs, 1.0 uA each: the same composite, so the units see the master's Vds exactly ---
-XMpa xpre iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XMpb xpre iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XMpc ib_pre iref xpre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-XM1a xf1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM1b xf1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM1c ib_f1 iref xf1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-XM2a xf2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM2b xf2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM2c ib_f2 iref xf2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-XM3a xf3 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM3b xf3 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM3c ib_f3 iref xf3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-XM4a xf4 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM4b xf4 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XM4c ib_f4 iref xf4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XMpa xpre iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpb xpre iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc ib_pre iref xpre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1a xf1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1b xf1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1c ib_f1 iref xf1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2a xf2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2b xf2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2c ib_f2 iref xf2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3a xf3 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3b xf3 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3c ib_f3 iref xf3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4a xf4 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4b xf4 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4c ib_f4 iref xf4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * --- vb loop: pair tail 1.0 uA (two units), follower sink 0.5 uA (one unit) ---
-XMta xt iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XMtb xt iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
-XMtc t iref xt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
-XMfa xfs iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
+XMta xt iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtb xt iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtc t iref xt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMfa xfs iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half-current cascode: half the width keeps the master's density
-XMfc vcm iref xfs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMfc vcm iref xfs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * offset pair, 0.5 uA a side. A: regular Vt, W/L = 1/4, gate at vdd. B: low Vt, W/L = 4.5/4, gate at vb.
 * The Vt step plus the 4.5x W/L ratio give vdd - vb = 0.25 V at balance (see header); W of B trims it.
@@ -69,16 +69,32 @@ XA da vdd t vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB o1 vb t vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * PMOS mirror, low-Vt W=8 L=4: weak inversion, so the pull-up still saturates at Vsd = 0.25 V;
 * L=4 for output resistance (o1 sits 0.21 V below vdd at ff_hot, bias_op)
-XPA da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
-XPB o1 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+XPA da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB o1 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pull-up of the replica: a copy of the diode, 0.5 uA into vb
-XPU vb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+XPU vb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * replica level shifter: exactly the filter OTA's (pfet_01v8_lvt W=2 L=4, own n-well = vb, drain at vss)
 XLS vss vcm vb vb sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * follower driving vcm: low-Vt (its body sits 0.6-1.2 V below its source), W/L = 4 for a low
 * open-loop output impedance (73 kOhm at high frequency, bias_ac, tt) and to keep o1 below vdd
-XF vdd o1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
+XF vdd o1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dominant pole at o1: MIM 30 x 30 um (about 1.8 pF) to vdd
 XCc o1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+
+* ---- estimated wire loads (cir/README.md, wire loads: 0.1 fF/um; a net inside the block 100 um;
+* iref counts as the block's: its pin sits at the block's edge) ----
+Cw_iref iref vss 10f
+Cw_da da vss 10f
+Cw_o1 o1 vss 10f
+Cw_t t vss 10f
+Cw_vb vb vss 10f
+Cw_x0 x0 vss 10f
+Cw_xf1 xf1 vss 10f
+Cw_xf2 xf2 vss 10f
+Cw_xf3 xf3 vss 10f
+Cw_xf4 xf4 vss 10f
+Cw_xfs xfs vss 10f
+Cw_xpre xpre vss 10f
+Cw_xt xt vss 10f
 .ends bias

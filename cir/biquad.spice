@@ -116,6 +116,32 @@ XC2n19 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.86
 XC2n20 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.86
 XC2n21 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.86
 
+
+* ---- estimated wire loads (cir/README.md, wire loads: 0.1 fF/um of route) ----
+* n1 and out each run along their MIM array and to three OTAs (400 um); the CMFB net cmf1 runs from
+* OTA 2's cmo to the triode gates of OTAs 1, 2 and 3 (100 um a branch, on the vg side, so that the
+* stab bench, which opens cmf1 between cmo_2 and the vg branches, keeps them); each join of a
+* regulation pair and OTA 4's cmo/vg lies beside its OTA (20 um, on the vc or vg side).
+Cw_n1p n1p vss 40f
+Cw_n1n n1n vss 40f
+Cw_outp outp vss 40f
+Cw_outn outn vss 40f
+Cw_vg_1 vg_1 vss 10f
+Cw_vg_2 vg_2 vss 10f
+Cw_vg_3 vg_3 vss 10f
+Cw_vg_4 vg_4 vss 2f
+Cw_vc1_1 vc1_1 vss 2f
+Cw_vc2_1 vc2_1 vss 2f
+Cw_vc3_1 vc3_1 vss 2f
+Cw_vc1_2 vc1_2 vss 2f
+Cw_vc2_2 vc2_2 vss 2f
+Cw_vc3_2 vc3_2 vss 2f
+Cw_vc1_3 vc1_3 vss 2f
+Cw_vc2_3 vc2_3 vss 2f
+Cw_vc3_3 vc3_3 vss 2f
+Cw_vc1_4 vc1_4 vss 2f
+Cw_vc2_4 vc2_4 vss 2f
+Cw_vc3_4 vc3_4 vss 2f
 .ends biquad_open
 
 * biquad: the joins. vg_1 = vg_2 = vg_3 = cmo_2 (net cmf1); cmo_1, cmo_3 unjoined (own loads);

@@ -16,3 +16,17 @@ decks run with scale 1e-6).
 - Loop-break pairs: preamp.spice defines preamp_open (OTA gates and CMFB output brought out) and
   preamp joining them; biquad.spice defines biquad_open (every bdota's cmo/vg, ra1..3/vc1..3 brought
   out) and biquad joining them. The stab bench injects at the open pairs.
+
+## Junctions and wire loads (a schematic is simulated as it will be built)
+- Junctions: every MOS carries ad, as, pd and ps by the kit's rule for nf fingers of width W (um), as
+  the kit's xschem symbols write them: ad = int((nf+1)/2)*W/nf*0.29, as = int((nf+2)/2)*W/nf*0.29,
+  pd = 2*int((nf+1)/2)*(W/nf+0.29), ps = 2*int((nf+2)/2)*(W/nf+0.29). Every device here has nf = 1,
+  so ad = as = 0.29 W and pd = ps = 2 (W + 0.29). Without them the kit gives a device no junction.
+- Wire loads, one rule: a capacitor to vss of 0.1 fF per um of estimated route (metal 1 or 2 of
+  minimum width over field: about 0.08 fF/um of area and fringe in the kit's figures, rounded up for
+  neighbours). A net inside an undrawn block (preamp, bias) is taken as 100 um, 10 fF; a net between
+  blocks by its estimated route, written beside its capacitor (`Cw_NET`): vcm 1000 um, each ib_* 500 um,
+  pa_p/pa_n 300 um (cirtri_wires in cirtri.spice); n1p/n1n and outp/outn 400 um, the CMFB net cmf1
+  100 um a branch, each loop-break join 20 um (biquad_open). A net that a loop-break pair splits
+  carries its load on one side only, so the joined and the opened views carry the same. bdota carries
+  none: it is the drawn core (layout/bdota.py), and its extraction gives its wiring.
