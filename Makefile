@@ -27,7 +27,7 @@ test: tools
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# after make test: the README's table and the plots in docs/plots (generated; plots need matplotlib)
+# after make test: the README's table and the plots in doc/plots (generated; plots need matplotlib)
 results:
 	python3 tools/results.py
 plots:

@@ -2,7 +2,7 @@
 """Draws the channel's main curves from a whole `signoff run signoff/cirtri.toml` (make test):
 the -3 dB frequency against vt = vdd - vtune at each corner (the tune bench's points) and the
 input-referred noise shares of each block at each corner (the noise bench's post script).
-Writes docs/plots/tune.png and docs/plots/noise.png (generated files: rerun after make test).
+Writes doc/plots/tune.png and doc/plots/noise.png (generated files: rerun after make test).
 Usage: python3 tools/plots.py [RUN_DIR]   (default build/signoff/cirtri)
 Needs matplotlib (pip install matplotlib); CI does not run it."""
 import pathlib
@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/cirtri"
-OUT = ROOT / "docs/plots"
+OUT = ROOT / "doc/plots"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 POINT = re.compile(r"^point vt = (\S+) V: fc = (\S+) Hz")
 FIG = re.compile(r"^(vn_\w+_uvrms) = (\S+)$")

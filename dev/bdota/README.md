@@ -7,7 +7,6 @@ pairs with 0 V sources unless it measures a loop.
 
 | bench | what it prints |
 |---|---|
-| char | device operating points used for the first sizing (scratch) |
 | op | op at vt = 0.15 V, outputs free (DM held by a 1e9 H inductor): supply and branch currents, body and Vsd errors, output CM error; CM gain at 10 Hz; output CM and supply over vt = 0.04..0.24 V |
 | gm | gm (I_outp = gm vd/2, outputs held at vcm) at vt = 0.04..0.30 V |
 | small | gm, go, DC gain gm/go, input and output capacitance at 100 kHz, CM transconductance left by the CMFF, at vt = 0.04, 0.14, 0.24 V |

@@ -1,8 +1,8 @@
 # The Vtune span: vt = vdd - vtune from 0.04 to 0.24 V
 
-Chosen in the first issue, for the lead to lock as corner parameters vt_lo and vt_hi (Cirtri
-architecture, Levels; design review R1 and R6). It lives in bench/lib/span.spice, which every bench
-that sweeps or bisects vt includes.
+Chosen in the first issue and since locked by the lead as the corner parameters vt_lo and vt_hi of
+every corner (Cirtri architecture, Levels; design review R1 and R6). signoff defines them in every run;
+bench/lib/span.spice only copies them into vectors for the benches' .control sections.
 
 **Why vt, not vtune.** The triode pairs' sources sit at vdd and the regulation amplifiers hold their
 drains at vtune, so gm = beta K Vsd follows vt = vdd - vtune whatever the supply. One range of vt

@@ -31,6 +31,6 @@ The biquad's share is over its budget at ff_cold (4.38 against 3.5 uVrms) and ff
 fast corners the 10 kHz setting needs less Vsd (vt = 0.117 V at ff_cold), where gds1/gmb1 and gm7/gmb1
 are largest (design review R3). The row still holds (5.60 and 5.88 uVrms) because the preamplifier
 is under its share. The pseudo-resistors' noise is not in the figures: ngspice gives the kit's
-junction conduction no noise (docs/notes/preamp-simulation-limits.md); a hand estimate from their
+junction conduction no noise (doc/notes/preamp-simulation-limits.md); a hand estimate from their
 resistance at ff_hot is 0.25 to 0.35 uVrms, which would add under 0.02 uVrms to the total in RSS.
 The bias block's share is near zero because its noise reaches the channel as common mode.
