@@ -1,0 +1,158 @@
+Cirtri design review table
+==========================
+
+One row for each finding of the design reviews: the review of the plan (Cirtri design review, R1 to
+R10), the second review of the plan (filed as an issue: three cases, S1 to S3) and the review of the
+first cut (Cirtri design review, "Review of the first cut", V1 to V7). Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it with its result now.
+
+Severity: **high**, a row of the specification fails or the channel does not work in that case;
+**medium**, a row passes by less than known effects take, or holds only on a nominal circuit;
+**low**, a figure is mis-stated or a record is missing, with no row at stake.
+
+"The whole run" is ``make test`` (``signoff run``, whole, of signoff/cirtri.toml and
+signoff/bdota.toml) at the commit that the README's results table names; its figures stand in that
+table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it, and its result
+   * - R1
+     - vtune absolute while the triode sources sit on vdd: at 1.62 V the top of an absolute span
+       drives the drain above the source, the filter dies and fc reads near zero
+     - high
+     - The pin is referenced to vdd (``Vtune vdd vtune {vt}``); one span of vt = vdd - vtune at every
+       corner, locked by the lead as the corner parameters vt_lo = 0.04 V and vt_hi = 0.24 V
+       (doc/notes/vt-span.md)
+     - tune bench at every corner, which fails a run where any point's output or preamplifier common
+       mode lies over 50 mV from vcm, its passband gain is under 30 dB or its fc is not found:
+       RESULT_R1
+   * - R2
+     - No headroom for the level shifters' pull-ups: a body at vdd - 0.20 V swinging 125 mV leaves the
+       pull-up 75 mV
+     - high
+     - vcm made in the bias block by a replica of the level shifter hung from vdd - 0.25 V, made without
+       a poly-resistor drop (cir/bias.spice); the 0.8 Vpp stretch needs the inner-rail mode, not built
+     - Rows vsb (thd bench, every corner) and the project rows thd_mismatch and vsb_mismatch (30
+       fixed-seed samples, tt); the thd bench prints vsb_min_v, the pull-ups' least headroom: RESULT_R2
+   * - R3
+     - Each filter OTA's noise share cannot be met at 9 uA and 0.3-1.3 uS
+     - high
+     - C1 = 20 pF, C2 = 40 pF per side; 12 uA budget per bdota; sinks of 513 um^2 at an overdrive near
+       0.3 V; regulation-amplifier inputs of 200 um^2
+     - Row noise at every corner, with the per-block breakdown of bench/noise_groups.py: RESULT_R3
+   * - R4
+     - Pseudo-resistors collapse at ff_hot: the high-pass corner moves to tens of Hz, their noise and
+       mismatch grow
+     - high
+     - Series stacks of long PMOS pseudo-resistors (cir/preamp.spice)
+     - gain bench prints the high-pass corner at every corner; cmrr samples include their mismatch.
+       Their noise is not simulated (ngspice gives the kit's junctions no noise): pending row
+       pseudor_noise, hand estimate 0.25 to 0.35 uVrms at ff_hot (doc/notes/preamp-simulation-limits.md):
+       RESULT_R4
+   * - R5
+     - The model ignores the MIM corner and the OTA's output conductance
+     - medium
+     - The model bench measures C1, C2, bdota's go and pin capacitances at the run's corner
+     - Not built yet: cirtri:spec:model_fc and cirtri_model stand in signoff/pending (the next issue)
+   * - R6
+     - The tuning span ignores the MIM corner
+     - high
+     - Span chosen with every corner's cap = high/low in the runs; bdota's gm covers the span with margin
+     - Rows tune_low and tune_high at every corner: RESULT_R6
+   * - R7
+     - The CM and regulation loops cannot be opened as planned (three CMFBs on n1; no series element
+       once bdota is extracted)
+     - high
+     - bdota brings out cmo/vg and ra1..3/vc1..3; preamp_open, biquad_open and bias_open; bench/stab.sp
+       probes every break with Middlebrook's combined injection, all loops on n1 opened as one, at
+       vt_lo, the 10 kHz setting and vt_hi
+     - Rows pm_preamp, pm_preamp_cm, pm_reg, pm_ota_cm and pm_bias at every corner, RESULT_R7
+   * - R8
+     - Electrode overload forward-biases the body junctions for the recovery time R Cf
+     - medium
+     - The overload bench (20 mV, 10 ms electrode pulse) with recover_ms and vsb_max_v
+     - Not built yet: overload_bench stands in signoff/pending (the next issue)
+   * - R9
+     - The 4 uVrms noise stretch does not fit 160 uW
+     - low
+     - None in this mode: a low-noise mode after the specification is built
+     - Stretch row noise_stretch, unmet as expected and listed under noise_stretch in signoff/pending:
+       RESULT_R9
+   * - R10
+     - The THD shares did not add up (-55 and -46 dB add to -43.4 dB)
+     - medium
+     - Biquad share -48 dB, total -44.8 dB
+     - Row thd at every corner, with the preamplifier's own THD printed beside it (thd_pre_db): RESULT_R10
+   * - S1
+     - Three CMFB amplifiers on n1 fight under mismatch and can switch off the damping OTA
+     - high
+     - OTA 2's cmo alone drives the triode gates of OTAs 1, 2 and 3 (cir/biquad.spice)
+     - Project rows peaking (cmrr.peak_db at most 1 dB) and cm_mismatch (cmrr.cm_err_mv at most 50 mV),
+       30 fixed-seed samples at tt: RESULT_S1
+   * - S2
+     - The start-up row passes if the channel settles in a wrong state
+     - high
+     - Settled means each common mode within 25 mV and the supply current within 5% of the operating
+       point at the same corner and vt, which itself must hold every common mode within 50 mV of vcm
+     - Row startup at every corner (bench/startup.sp): RESULT_S2
+   * - S3
+     - Stability and power measured at an unstated Vtune
+     - medium
+     - stab and startup run at vt_lo, the 10 kHz setting and vt_hi; power takes the worst of the span
+     - Rows pm_* and startup at every corner; power at tt: RESULT_S3
+   * - V1
+     - Junctions and wire loads missing: 126 of 149 MOS had no ad/as/pd/ps (about 95 fF missing on each
+       preamplifier fold node), and no net carried a wire load
+     - high
+     - Every MOS carries its junctions by the kit's rule; the undrawn blocks' nets and the wiring
+       between blocks carry estimated wire loads, by one rule (cir/README.md); bdota is drawn and
+       simulated extracted
+     - Every row rerun, RESULT_V1
+   * - V2
+     - Three rows passed by less than parasitics take: pm_ota_cm 45.9 deg (ff_cold, vt_hi), vsb 0.391 V
+       (ss_hot), noise 5.88 uVrms (ff_hot); netlist comments quoted 84 to 90 deg from a voltage-only
+       injection
+     - medium
+     - FIX_V2
+     - The same rows on the extracted OTA, whole run: RESULT_V2
+   * - V3
+     - The bias block's vcm loop had no stability shown in place (a dev bench on a sed-made copy with
+       ideal loads)
+     - medium
+     - bias_open (cir/bias.spice) probed in place in bench/stab.sp; the sed-made copy, its generator and
+       its bench are removed from dev/
+     - Locked row pm_bias at every corner: RESULT_V3
+   * - V4
+     - The body window and THD were judged only on the nominal circuit; under mismatch a body at rest
+       sat 0.325 V below vdd, so the 0.5 Vpp swing would take it to 0.46 V
+     - high
+     - Project rows on thd.thd_db and thd.vsb_max_v over the 30 fixed-seed samples; the CMFB's accuracy
+       (V5) is the lever
+     - Project rows thd_mismatch and vsb_mismatch (thd bench, 30 samples, tt): RESULT_V4
+   * - V5
+     - The common-mode error under mismatch: 60.6 mV against the project row's 50 mV after two attempts
+     - medium
+     - FIX_V5
+     - Project row cm_mismatch (cmrr bench, 30 samples, tt): RESULT_V5
+   * - V6
+     - thd08 measured 7% above 0.8 Vpp (out_vpp 0.858)
+     - low
+     - The THD benches set the amplitude so that the output is 0.5 or 0.8 Vpp within 1%, and fail the
+       run otherwise (bench/lib/thd.spice)
+     - thd and thd08 print out_vpp: RESULT_V6
+   * - V7
+     - Start-up leaves the preamplifier's summing nodes where the electrodes' ramp put them (0.839 V
+       against 0.602 V at ss_cold), unmoved for hours, while the startup row checks only the outputs'
+       common modes and the supply current
+     - high
+     - Not fixed here: covered by the next issue ("The channel's real-number model ..., start-up and
+       overload into the right state"), which makes the start-up bench judge the summing nodes' state
+       or the channel's function wherever start-up leaves them
+     - Open until that issue; the startup row today: RESULT_V7
