@@ -32,3 +32,9 @@ results:
 	python3 tools/results.py
 plots:
 	python3 tools/plots.py
+
+# the drawn OTA: layout/bdota.py writes build/gds/bdota.gds (signoff/bdota.toml checks it)
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: gds
+gds:
+	$(PYTHON_EXE) layout/bdota.py
