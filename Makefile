@@ -1,6 +1,7 @@
 # Cirtri: the acquisition channel's jobs. Every simulation goes through signoff (see README).
 #   make sim    the main job: every bench of the channel once at typical, one table
 #   make test   signoff run, whole, on each configuration in signoff/, then the pending list
+#   make gds    layout/bdota.py draws build/gds/bdota.gds (make test draws it first)
 SHELL := /bin/bash
 BENCHES := gain noise tune thd thd08 cmrr power stab startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,7 +20,7 @@ sim: tools
 	 echo; echo "Channel at typical (tt, 1.8 V, 27 C), schematic, signoff/cirtri.toml:"; \
 	 cat build/signoff/cirtri.sim.$(subst $(space),+,$(BENCHES))/spec/table.md && exit $$rc
 
-test: tools
+test: tools gds
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	 echo; echo "== signoff/pending (unmet or not built yet):"; cat signoff/pending; exit $$rc
 
@@ -33,8 +34,11 @@ results:
 plots:
 	python3 tools/plots.py
 
-# the drawn OTA: layout/bdota.py writes build/gds/bdota.gds (signoff/bdota.toml checks it)
+# the drawn OTA: layout/bdota.py writes build/gds/bdota.gds (signoff/bdota.toml checks it);
+# layout-plot draws docs/plots/bdota_layout.png from it (klayout.lay, in the same Python)
 PYTHON_EXE ?= /opt/eda/bin/python3
-.PHONY: gds
+.PHONY: gds layout-plot
 gds:
 	$(PYTHON_EXE) layout/bdota.py
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py

@@ -160,7 +160,7 @@ GAP = 700          # diffusion to diffusion (or tap) in a row: implants 125 each
 PIECE_GAP = 2500   # between pieces: 500 of well each side + 1270 n-well spacing + margin
 WELL_M = 500       # n-well beyond p-diffusion and n-tap (rule 180)
 TAP_W = 450        # tap column width and tap bar height (licon enclosure 140)
-BAR_GAP = 700      # diffusion top to tap bar (poly end cap 150 above the diffusion)
+RING_GAP = 500     # tap ring to diffusion (poly end cap 150 above) and to the gate contacts below
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -256,20 +256,22 @@ def mos(x, yb, dv):
     return right, pins
 
 
-def tap_piece(x0, x1, yb, ybar, ntap, net):
-    """the taps of a piece from x0 to x1: a column at x0 (yb up to the bar) and a bar along the
-    top (ybar up), both contacted, joined on li; returns the column's pin"""
+def tap_ring(x0, x1, ybot, ytop, ntap, net):
+    """a contacted tap ring (n-tap in a well, p-tap in the substrate) with its outer edge on
+    x0..x1, ybot..ytop; the left column carries mcons and the pin; returns the pin"""
     imp = "nsdm" if ntap else "psdm"
-    box("tap", x0, yb, x0 + TAP_W, ybar + TAP_W)
-    box("tap", x0, ybar, x1, ybar + TAP_W)
-    box(imp, x0 - 125, yb - 125, x0 + TAP_W + 125, ybar + TAP_W + 125)
-    box(imp, x0 - 125, ybar - 125, x1 + 125, ybar + TAP_W + 125)
-    cx = x0 + TAP_W // 2
-    top_y = contact_column(cx, yb, ybar + TAP_W, margin=120)
-    yc = ybar + TAP_W // 2
-    b0, b1 = cut_row("licon", yc, x0 + TAP_W + 200, x1, 500, 140, vertical=False)
-    box("li", x0 + 140, yc - 125, max(b1 + 90, x0 + TAP_W), yc + 125)
-    return (cx, top_y + 60, net)
+    for bx0, by0, bx1, by1 in ((x0, ybot, x0 + TAP_W, ytop), (x1 - TAP_W, ybot, x1, ytop),
+                               (x0, ybot, x1, ybot + TAP_W), (x0, ytop - TAP_W, x1, ytop)):
+        box("tap", bx0, by0, bx1, by1)
+        box(imp, bx0 - 125, by0 - 125, bx1 + 125, by1 + 125)
+    for yc in (ybot + TAP_W // 2, ytop - TAP_W // 2):           # bars: licons, li
+        cut_row("licon", yc, x0 + TAP_W + 100, x1 - TAP_W - 100, 500, 140, vertical=False)
+        box("li", x0 + 140, yc - 125, x1 - 140, yc + 125)
+    rx = x1 - TAP_W // 2                                         # right column: licons, li
+    lb, lt = cut_row("licon", rx, ybot, ytop, 340, 120)
+    box("li", rx - 85, lb - 90, rx + 85, lt + 90)
+    cx = x0 + TAP_W // 2                                         # left column, with the pin
+    return (cx, contact_column(cx, ybot, ytop, margin=120) + 60, net)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -298,10 +300,11 @@ for dv in devs:
 
 
 def place_row(rname, yb):
-    """draw a row with its diffusion bottom at yb: per piece a tap column, the devices, the tap bar
-    and the well; returns (pins, right edge)"""
+    """draw a row with its diffusion bottom at yb: per piece a tap ring round its devices, and the
+    well; returns (pins, right edge)"""
     hmax = max(nm(dv["W"] / dv["nf"]) for _, ds in rows[rname] for dv in ds)
-    ybar = yb + hmax + BAR_GAP
+    ytop = yb + hmax + RING_GAP + TAP_W              # ring: top bar over the diffusion,
+    ybot = yb - 700 - RING_GAP - TAP_W               # bottom bar under the gate contacts
     pins, x = [], 0
     for (_, body), ds in rows[rname]:
         x0 = x
@@ -309,10 +312,11 @@ def place_row(rname, yb):
         for dv in ds:
             x, p = mos(x + GAP, yb, dv)
             pins += p
+        x += GAP + TAP_W
         well = body != "sub"
-        pins.append(tap_piece(x0, x, yb, ybar, well, body if well else "vss"))
+        pins.append(tap_ring(x0, x, ybot, ytop, well, body if well else "vss"))
         if well:
-            box("nwell", x0 - WELL_M, yb - WELL_M, x + WELL_M, ybar + TAP_W + WELL_M)
+            box("nwell", x0 - WELL_M, ybot - WELL_M, x + WELL_M, ytop + WELL_M)
         x += PIECE_GAP
     return pins, x - PIECE_GAP
 
@@ -346,7 +350,7 @@ y_top = 0
 row_pins, row_tracks = {}, {}
 for rname in ROWS:
     hmax = max(nm(dv["W"] / dv["nf"]) for _, ds in rows[rname] for dv in ds)
-    yb = y_top - WELL_M - TAP_W - BAR_GAP - hmax
+    yb = y_top - WELL_M - TAP_W - RING_GAP - hmax
     row_pins[rname], _ = place_row(rname, yb)
     span = row_span[rname]
     ends, track_of = [], {}
@@ -361,8 +365,9 @@ for rname in ROWS:
         else:
             ends.append(b)
             track_of[n] = len(ends) - 1
-    row_tracks[rname] = {n: yb - 1200 - i * TRK_PITCH for n, i in track_of.items()}
-    y_top = yb - 1200 - (len(ends) - 1) * TRK_PITCH - TRK // 2 - 1500
+    y0 = yb - 700 - RING_GAP - TAP_W - WELL_M - 400      # first track, under the ring and well
+    row_tracks[rname] = {n: y0 - i * TRK_PITCH for n, i in track_of.items()}
+    y_top = y0 - (len(ends) - 1) * TRK_PITCH - TRK // 2 - 1500
 y_bottom = y_top
 
 # ----------------------------------------------------------------------------------------------

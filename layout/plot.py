@@ -10,8 +10,8 @@ GDS, PNG = "build/gds/bdota.gds", "docs/plots/bdota_layout.png"
 # (layer, datatype, name, colour, stipple index): the wells and implants that show the structure,
 # diffusion, poly and the metals of the wiring scheme; contacts and cuts are left out at this size
 SHOWN = [
-    (64, 20, "nwell", 0x8080ff, 1), (125, 44, "lvtn", 0xc000c0, 2),
-    (65, 20, "diff", 0x00c000, 0), (65, 44, "tap", 0x006000, 0),
+    (64, 20, "nwell", 0x9090ff, 2), (125, 44, "lvtn", 0xc000c0, 2),
+    (65, 20, "diff", 0x00c000, 0), (65, 44, "tap", 0x00a0a0, 0),
     (66, 20, "poly", 0xff0000, 0), (67, 20, "li", 0x8a5a00, 5),
     (68, 20, "met1", 0x0060ff, 5), (69, 20, "met2", 0xe0a000, 5),
     (70, 20, "met3", 0x00c0c0, 5), (89, 44, "capm", 0xa0a0a0, 3), (71, 20, "met4", 0x606060, 6),

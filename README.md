@@ -83,7 +83,8 @@ off; SIGNOFF OPEN means that everything still failing is on the pending list.
 |---|---|
 | cir/ | one block a file: bias, preamp, bdota (the body-driven OTA), biquad, cirtri (the top) |
 | bench/ | plain ngspice decks, one for each bench of the specification; bench/lib/ holds their shared drive, span and methods |
-| signoff/ | cirtri.toml (kind models: every row at the locked corners), the locked limits, pending |
+| signoff/ | cirtri.toml (kind models: every row at the locked corners), the locked limits, pending; bdota.toml (kind analog: the drawn OTA's DRC, LVS, extraction and its gm row) |
+| layout/ | bdota.py, the klayout.db script that draws bdota (`make gds`), and plot.py, its picture (`make layout-plot`) |
 | dev/ | block-level benches used while designing (not run by CI) |
 | docs/ | review.md (the design review's findings and what covers them), notes/ (design failures, choices) |
 | tools/ | results.py and plots.py, the generators of the table and plots above (run after `make test`) |
