@@ -7,11 +7,11 @@ Structure
   by vertical gates (W up, L across); the fingers of one device share diffusion. Diffusion bottoms
   are aligned in a row.
 - Well pieces: consecutive p-devices of one body net share an n-well piece; an n-device run is a
-  substrate piece. Pieces are 2.5 um apart (n-well spacing 1.27 um). Every piece has a tap bar along
-  its top (n-tap in a well, p-tap in the substrate) joined to a tap column at its left end, so no
-  diffusion is more than W + 0.7 um from a tap. Wells of one net in several pieces join by metal.
+  substrate piece. Pieces are 2.5 um apart (n-well spacing 1.27 um). A contacted tap ring runs
+  round every piece (n-tap to the well's net inside a well, p-tap to vss round the NMOS), so no
+  diffusion is more than W/2 + 0.5 um from a tap. Wells of one net in several pieces join by metal.
 - Every terminal comes down on a vertical met1 "pin": each source/drain contact column, each gate
-  through a poly contact just under the diffusion, and each tap column.
+  through a poly contact just under the diffusion, and each tap ring from its left side.
 - Under each row is a channel of horizontal met2 tracks: one per net that leaves the row, several
   nets that stay in the row share a track where their spans do not overlap. A pin ends on its net's
   track with a via1.
@@ -123,7 +123,7 @@ RA = [
     ("XA7",  "p",  4,   1,  1, "ga",  "vbpc", "fa", "vdd", "p"),
     ("XA8",  "p",  4,   1,  1, "out", "vbpc", "fb2", "vdd", "p"),
 ]
-RA_MIM = 25.0          # XCc: w = l = 25 um (1.25 pF), top plate = out, bottom plate = vss
+RA_MIM = (25.0, 25.0)  # XCc: w, l in um (1.25 pF); top plate = out, bottom plate = vss
 # instance, its port nets (ref fb out vbp; vbpc vbn vdd vss keep their names), its NMOS and PMOS rows
 RA_INST = [
     ("XR1", {"ref": "vtune", "fb": "d1", "out": "ra1", "vbp": "ib"}, "n4", "p2"),
@@ -287,7 +287,7 @@ for inst, ports, nrow, prow in RA_INST:
         devs.append(d)
 
 # ----------------------------------------------------------------------------------------------
-# Place the rows: pieces left to right (tap column, then devices), wells and tap bars; then the
+# Place the rows: pieces left to right (a tap ring round the piece's devices, its well); then the
 # channel's tracks under the row.
 # ----------------------------------------------------------------------------------------------
 rows = {}
@@ -392,20 +392,21 @@ for rname in ROWS:
 # MIM capacitors over the bottom rows: capm w x l, bottom plate met3 0.2 um larger, top plate met4
 # on a via3 grid; a met3 bar along their bottoms joins the bottom plates to the vss trunk; each top
 # plate goes up on met4 to a level of its own, then right to its output trunk (via3).
-cap = nm(RA_MIM)
+cw, cl = nm(RA_MIM[0]), nm(RA_MIM[1])
 y_mim = y_bottom + 2000
 for k, (inst, ports, _, _) in enumerate(RA_INST):
     out = ports["out"]
-    x0 = 2000 + k * (cap + 2500)
-    box("capm", x0, y_mim, x0 + cap, y_mim + cap)
-    box("met3", x0 - 200, y_mim - 200, x0 + cap + 200, y_mim + cap + 200)
-    box("met4", x0 + 300, y_mim + 300, x0 + cap - 300, y_mim + cap - 300)
-    for i in range(12):
-        for j in range(12):
+    x0 = 2000 + k * (cw + 2500)
+    box("capm", x0, y_mim, x0 + cw, y_mim + cl)
+    box("met3", x0 - 200, y_mim - 200, x0 + cw + 200, y_mim + cl + 200)
+    box("met4", x0 + 300, y_mim + 300, x0 + cw - 300, y_mim + cl - 300)
+    for i in range((cw - 1700) // 2100 + 1):           # via3 grid, 0.5 um or more inside
+        for j in range((cl - 1700) // 2100 + 1):
             vx, vy = x0 + 1000 + i * 2100, y_mim + 1000 + j * 2100
             box("via3", vx, vy, vx + 200, vy + 200)
-    xs, yh = x0 + cap // 2, y_mim + cap + 2000 + (len(RA_INST) - 1 - k) * 2000
-    wire("met4", xs, y_mim + cap - 1000, xs, yh, 1000)
+    # the leftmost capacitor's strap runs highest, so that no strap crosses another
+    xs, yh = x0 + cw // 2, y_mim + cl + 2000 + (len(RA_INST) - 1 - k) * 2000
+    wire("met4", xs, y_mim + cl - 1000, xs, yh, 1000)
     wire("met4", xs, yh, trunk_x[out], yh, 1000)
     via_stack(trunk_x[out], yh, 3, 4)
     trunk_y[out].append(yh)
@@ -428,4 +429,5 @@ layout.write("build/gds/bdota.gds")
 bb = top.dbbox()
 print(f"build/gds/bdota.gds: {len(devs)} devices, {bb.width():.1f} x {bb.height():.1f} um")
 for rname in ROWS:
-    print(f"  row {rname}: {row_right[rname] / 1000:.1f} um long, {len(set(row_tracks[rname].values()))} tracks")
+    ntracks = len(set(row_tracks[rname].values()))
+    print(f"  row {rname}: {row_right[rname] / 1000:.1f} um long, {ntracks} tracks")
