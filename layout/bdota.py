@@ -23,6 +23,8 @@ Structure
   leftmost) on a met3 bar; each top plate reaches its amplifier's output trunk on met4.
 
 To change a size: edit W, L (and nf, fingers) on the device's line in DEVICES or RA below.
+Limits of the drawer: L >= 0.6 um (the gate's pin sits between the source and drain pins), and
+W/nf on the 5 nm grid.
 """
 import os
 import klayout.db as db
