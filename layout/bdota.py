@@ -31,22 +31,23 @@ import klayout.db as db
 
 # ----------------------------------------------------------------------------------------------
 # Device table. kind: n = nfet_01v8, p = pfet_01v8, pl = pfet_01v8_lvt (gets lvtn),
-# pd = dummy pfet (every terminal at vdd: a shorted dummy, which LVS drops).
+# pd = dummy pfet, every terminal on the net of the well it stands in (a shorted dummy, which LVS
+# drops; at vdd inside a body well it would be a forward-biased junction: doc/notes/bdota-layout-dummies.md).
 # W and L in um as in cir/bdota.spice; nf fingers of W/nf each (LVS merges them back to W).
 # row: the row it stands in; "row/piece" gives it a well piece of its own.
 # ----------------------------------------------------------------------------------------------
 DEVICES = [
     # name    kind  W     L   nf  d      g      s      b      row
     # core in common centroid: M1 halves outside, M2 halves next, M14/M13 in the middle, each in a
-    # well piece of its own body net (bn or bp), shorted dummies at both ends
-    ("XD1",  "pd",  2,    8,  1, "vdd", "vdd", "vdd", "bn",  "cc/1"),
+    # well piece of its own body net (bn or bp), shorted dummies at both ends, tied to bn
+    ("XD1",  "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/1"),
     ("XM1a", "p",   2,    8,  1, "d1",  "vg",  "vdd", "bn",  "cc/1"),
     ("XM2a", "p",   2,    8,  1, "d2",  "vg",  "vdd", "bp",  "cc/2"),
     ("XM14", "p",   2,    8,  1, "d3",  "vgf", "vdd", "bn",  "cc/3"),
     ("XM13", "p",   2,    8,  1, "d3",  "vgf", "vdd", "bp",  "cc/4"),
     ("XM2b", "p",   2,    8,  1, "d2",  "vg",  "vdd", "bp",  "cc/5"),
     ("XM1b", "p",   2,    8,  1, "d1",  "vg",  "vdd", "bn",  "cc/6"),
-    ("XD2",  "pd",  2,    8,  1, "vdd", "vdd", "vdd", "bn",  "cc/6"),
+    ("XD2",  "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/6"),
     # level shifters (body = source = bn, bp) and the lvt cascodes, each in a well of its own
     # source (d1, d2, d3): beside the pair, so they share its bn, bp and d1..d3 tracks
     ("XLn",  "pl",  2,    4,  1, "vss", "inn", "bn",  "bn",  "cc/7"),
