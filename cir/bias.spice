@@ -19,16 +19,21 @@
 * mismatch sigma 1.8 mV (5 samples, tt). The loop sets vcm = vb - |Vgs(LS)| at 0.5 uA: 0.902 tt,
 * 0.705 ss_hot, 0.609 ss_cold, 1.119 ff_cold, 1.216 ff_hot (bias_op).
 * Loop: vb up -> B conducts more -> o1 down -> follower lowers vcm -> replica lowers vb. Dominant pole
-* at o1 (Cc to vdd, so vcm follows vdd at high frequency like the bodies it is made for). Loop gain
-* 33.5 dB, unity gain 300 kHz, phase margin 76 deg (bias_ac, tt; 77 deg at ss_cold and ff_hot); vcm's
-* impedance 1.5 kOhm at 50 Hz (bias_ac, tt; 5.0 kOhm at ff_hot).
+* at o1 (Cc to vdd, so vcm follows vdd at high frequency like the bodies it is made for). Its margin is
+* judged in place, with every gate that vcm feeds and the vcm route, by the stab bench (row pm_bias):
+* 82.0 deg at 304 kHz tt, 82.9 ss_hot, 82.7 ss_cold, 81.3 deg at 358 kHz ff_cold, 84.0 ff_hot (stab,
+* worst over vt; vt moves it by less than 0.01 deg).
 *
 * Currents from vdd: iref 1.0, pair tail 1.0, replica 0.5, follower 0.5 = 3.0 uA (bias_op, tt: 2.99 uA);
 * the five 1.0 uA outputs are drawn through the fed blocks' own PMOS diodes. Start-up from a 10 us supply
 * ramp: vcm within 1 mV of its final value 1.25 us after the ramp (bias_startup, tt, ss_cold, ff_hot).
 * Sizes in um (decks run with scale 1e-6).
+*
+* bias_open brings the vb/vcm loop's break out for the stab bench (design review V3): o1, the amplifier's
+* output (B's drain, the PMOS mirror, Cc), and gf, the follower's gate that it drives. bias is bias_open
+* with the join made in its instance line.
 
-.subckt bias iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd vss
+.subckt bias_open iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd vss o1 gf
 
 * --- master, 1.0 uA: two 0.5 uA units (separate instances) under one low-Vt cascode ---
 * units W=2 L=16: 32 um^2 each for matching (output current sigma 0.3-0.7%, bias_op, tt, 5 samples),
@@ -76,14 +81,15 @@ XPU vb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 * replica level shifter: exactly the filter OTA's (pfet_01v8_lvt W=2 L=4, own n-well = vb, drain at vss)
 XLS vss vcm vb vb sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * follower driving vcm: low-Vt (its body sits 0.6-1.2 V below its source), W/L = 4 for a low
-* open-loop output impedance (73 kOhm at high frequency, bias_ac, tt) and to keep o1 below vdd
-XF vdd o1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* open-loop output impedance and to keep o1 below vdd; its gate gf is the loop's break (bias_open)
+XF vdd gf vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * dominant pole at o1: MIM 30 x 30 um (about 1.8 pF) to vdd
 XCc o1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 
 * ---- estimated wire loads (cir/README.md, wire loads: 0.1 fF/um; a net inside the block 100 um;
-* iref counts as the block's: its pin sits at the block's edge) ----
+* iref counts as the block's: its pin sits at the block's edge; the break o1/gf lies beside the
+* follower, so o1 carries the net's load and gf none) ----
 Cw_iref iref vss 10f
 Cw_da da vss 10f
 Cw_o1 o1 vss 10f
@@ -97,4 +103,9 @@ Cw_xf4 xf4 vss 10f
 Cw_xfs xfs vss 10f
 Cw_xpre xpre vss 10f
 Cw_xt xt vss 10f
+.ends bias_open
+
+* bias: the join. The follower's gate gf is the amplifier's output o1.
+.subckt bias iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd vss
+Xo iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd vss o1 o1 bias_open
 .ends bias

@@ -1,5 +1,6 @@
 bias_ac: loop gain of the vb/vcm loop (broken at the follower's gate) and the output impedance of vcm
-.include $ROOT/dev/biquad/bias_loop.spice
+* The bias block alone on ideal ib pins and a 2 pF stand-in load; the loop's margin in place is the stab
+* bench's (bench/stab.sp, row pm_bias). The break is bias_open's o1/gf (a gate: voltage injection is exact).
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
 Vpre ib_pre 0 0.9
@@ -10,7 +11,7 @@ Vf4 ib_f4 0 0.9
 * gate load on vcm standing for the fed blocks (bench only)
 Cl vcm 0 2p
 Vinj o1b o1n dc 0 ac 1
-Xdut o1b o1n iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd 0 bias_loop
+Xdut iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd 0 o1n o1b bias_open
 * second copy, loop closed, for the vcm output impedance (1 A ac into vcm)
 Vpre2 ib_pre2 0 0.9
 Vf12 ib_f12 0 0.9

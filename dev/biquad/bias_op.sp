@@ -17,7 +17,7 @@ Vaf4 pf4 ib_f4 0
 set num_threads=1
 op
 let vd = v(vdd)
-let vb = v(xdut.vb)
+let vb = v(xdut.xo.vb)
 let vb_below_vdd = vd - vb
 let vcm = v(vcm)
 let idd_ua = -i(Vdd)*1e6
@@ -27,8 +27,8 @@ let if2_09 = i(Vaf2)*1e6
 let if3_09 = i(Vaf3)*1e6
 let if4_09 = i(Vaf4)*1e6
 let vo1 = v(xdut.o1)
-let vt = v(xdut.t)
-let vx0 = v(xdut.x0)
+let vt = v(xdut.xo.t)
+let vx0 = v(xdut.xo.x0)
 echo "vb_below_vdd = $&vb_below_vdd"
 echo "vcm = $&vcm"
 echo "idd_ua = $&idd_ua"

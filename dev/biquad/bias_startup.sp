@@ -12,10 +12,10 @@ Cl vcm 0 2p
 Xdut iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd 0 bias
 .control
 set num_threads=1
-save v(vcm) v(xdut.vb) v(vdd) i(Vdd) v(ib_f1) v(xdut.o1)
+save v(vcm) v(xdut.xo.vb) v(vdd) i(Vdd) v(ib_f1) v(xdut.o1)
 tran 0.05u 400u 0 0.2u
 let vcmf = v(vcm)[length(v(vcm))-1]
-let vbf = v(vdd)[length(v(vdd))-1] - v(xdut.vb)[length(v(vdd))-1]
+let vbf = v(vdd)[length(v(vdd))-1] - v(xdut.xo.vb)[length(v(vdd))-1]
 let iddf = -i(Vdd)[length(v(vdd))-1]*1e6
 echo "vcm_final = $&vcmf"
 echo "vb_below_vdd_final = $&vbf"
@@ -31,6 +31,6 @@ echo "settle_vcm_us = $&tvcm_us"
 echo "settle_idd_us = $&tidd_us"
 let vmax = vecmax(v(vcm))
 echo "vcm_max = $&vmax"
-wrdata startup.txt v(vcm) v(xdut.vb) v(vdd)
+wrdata startup.txt v(vcm) v(xdut.xo.vb) v(vdd)
 .endc
 .end

@@ -12,7 +12,7 @@ Run from the project's root, e.g. `signoff sim dev/biquad/biquad.toml bias_op --
 | charvgs | \|Vgs\| of diode-connected devices per corner (device choice) |
 | charoff | built-in offset of regular/low-Vt NMOS pairs with inputs near vdd (sizing of the vdd - 0.25 V source) |
 | bias_op | every ib current with its pin at 0.9 V and at vdd - 1.0 V, vcm, vdd - vb, supply current |
-| bias_ac | loop gain of the vb/vcm loop (needs `./dev/biquad/mkbiasloop.sh` first: it writes bias_loop.spice, the block with the follower's gate brought out) and vcm's impedance |
+| bias_ac | loop gain of the vb/vcm loop alone (bias_open, broken at the follower's gate; ideal ib pins, 2 pF stand-in load) and vcm's impedance; the margin in place is the stab bench's |
 | bias_startup | 10 us supply ramp with iref present, PMOS diodes on the ib pins; settling of vcm and of the supply current |
 | biquad_ac | bias + biquad, vt bisected to fc = 10 kHz: gain at 1 kHz, fc, peaking, out and n1 CM against vcm, each OTA's bodies and drains, supply current |
 | biquad_cm | loop gains of the n1 and out common-mode loops, broken at the triode gates |
