@@ -19,7 +19,7 @@ stab: phase margins of every feedback loop, in place in the channel, worst over 
 * gate (f_bs). Every loop is measured at vt_lo, at the 10 kHz setting and at vt_hi (the CMFB's loop gain
 * rises with vt); each row takes the worst. The margin is read at the first falling unity crossing. A
 * loop whose |T| never crosses 1 between 10 Hz and 100 MHz, or whose T at 10 Hz is not positive
-* (positive feedback), fails the run; the crossings lie between 2.4 kHz (o4 at vt_lo, ss_hot) and
+* (positive feedback), fails the run; the crossings lie between 2.4 kHz (ss_hot) and
 * 1.04 MHz (pc, ff_cold), over two decades inside either end (this bench at the five corners).
 * Cost: the injections are switched with alter on the sources' AC magnitudes and vt with alter on Vtune,
 * so the circuit is parsed once; each AC run still solves its own operating point, which the direct
@@ -108,9 +108,10 @@ let st_ph = 0
 let st_i = 0
 let st_j = 0
 let st_vt = 0
+* no electrode drive; straight to gmin stepping for each operating point (see the header)
 alter vdp acmag = 0
-option noopiter
 alter vdn acmag = 0
+option noopiter
 while st_i lt 3
   if st_i eq 0
     let st_vt = vt_lo

@@ -66,7 +66,19 @@ def main():
     per_corner("thd", "thd_db", "dB", "THD, 0.5 Vpp out, 1 kHz", "thd")
     per_corner("thd", "thd_pre_db", "dB", "THD of the preamplifier alone, same run")
     per_corner("thd", "vsb_max_v", "V", "Largest Vsb of a body-driven device", "vsb")
+    per_corner("thd", "out_vpp", "Vpp", "Output of the THD run (0.5 Vpp within 1%)")
     per_corner("thd08", "thd_db", "dB", "THD, 0.8 Vpp out, 1 kHz (stretch)", "thd_stretch", corners=["tt"])
+    per_corner("thd08", "out_vpp", "Vpp", "Output of the stretch THD run (0.8 Vpp within 1%)", corners=["tt"])
+    tsamples = sorted((RUN / "spec" / "thd").glob("tt_sample_*"))
+    if not tsamples:
+        raise SystemExit("results: no thd samples under the run")
+    th = [figures("thd", s.name) for s in tsamples]
+    rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
+                 "dB", "thd, tt, fixed seeds", status.get("thd_mismatch", "-")))
+    rows.append(("Largest Vsb in the THD run, worst sample (project row)", fmt(max(f["vsb_max_v"] for f in th)),
+                 "V", "thd, tt, fixed seeds", status.get("vsb_mismatch", "-")))
+    rows.append(("Smallest Vsb in the THD run (pull-ups' headroom), worst sample", fmt(min(f["vsb_min_v"] for f in th)),
+                 "V", "thd, tt, fixed seeds", "recorded"))
     samples = sorted((RUN / "spec" / "cmrr").glob("tt_sample_*"))
     if not samples:
         raise SystemExit("results: no cmrr samples under the run")
@@ -86,7 +98,8 @@ def main():
     for name, label in [("pm_preamp", "Phase margin, preamplifier loop"),
                         ("pm_preamp_cm", "Phase margin, preamplifier CMFB"),
                         ("pm_reg", "Phase margin, regulation loops (worst)"),
-                        ("pm_ota_cm", "Phase margin, biquad CM loops (worst)")]:
+                        ("pm_ota_cm", "Phase margin, biquad CM loops (worst)"),
+                        ("pm_bias", "Phase margin, bias block's vcm loop")]:
         per_corner("stab", name + "_deg", "deg", label, name)
     per_corner("startup", "settle_ms", "ms", "Start-up from a 10 us supply ramp", "startup")
     per_corner("gain", "vcm_v", "V", "vcm (the output common mode, for the ADC)")

@@ -2,9 +2,11 @@
 * Used by bench/thd.sp (opp = 0.5) and bench/thd08.sp (opp = 0.8), which set .csparam opp first.
 * Amplitude (design review V6): the input amplitude va is first set from the gain measured at 1 kHz by
 * .ac; the channel's large-signal gain differs from it (out_vpp 0.858 for 0.8 Vpp, thd08, tt, before
-* this search), so short transients of 2 ms (the amplitude settles within the first cycle) measure the
-* output's fundamental over their second cycle and correct va, by proportion at the first step and by
-* the secant through the last two after it, until the output lies within 0.2% of opp (at most four).
+* this search), so short transients of 1.2 ms (the amplitude settles within the first cycle) measure
+* the output's fundamental over their last millisecond and correct va (set by alter on the two sine
+* sources), by proportion at the first step and by the secant through the last two after it, until
+* the output lies within 0.2% of opp (at most four steps). The search adds about 3.5 s to a run of
+* 23 s at 0.5 Vpp (two steps) and 5.5 s at 0.8 Vpp (three steps) (thd and thd08, tt).
 * The final transient starts from the operating point and runs 5 ms; harmonics 2 to 9 come from a DFT
 * over its last three whole cycles (2 to 5 ms, 1500 points of a 2 us grid), of the channel's output
 * and, beside it, of the preamplifier's own output (design review R10). out_vpp is twice the output's
@@ -30,10 +32,10 @@ let th_gain = abs(v(outp) - v(outn))
 destroy all
 let th_va = opp/2/th_gain/2
 while (th_it lt 4) & (th_err gt 0.002)
-  alterparam va = $&th_va
-  reset
+  alter @vdp[sin] = [ 0 $&th_va 1k ]
+  alter @vdn[sin] = [ 0 $&th_va 1k ]
   save outp outn
-  tran 2u 2m 0 2u
+  tran 2u 1.2m 0 2u
   linearize outp outn
   let th_n = length(time)
   let th_t = time[th_n - 501, th_n - 2]

@@ -15,7 +15,9 @@ decks run with scale 1e-6).
   0.60 V ss_cold, 1.12 V ff_cold, 1.22 V ff_hot.
 - Loop-break pairs: preamp.spice defines preamp_open (OTA gates and CMFB output brought out) and
   preamp joining them; biquad.spice defines biquad_open (every bdota's cmo/vg, ra1..3/vc1..3 brought
-  out) and biquad joining them. The stab bench injects at the open pairs.
+  out) and biquad joining them; bias.spice defines bias_open (o1, the vb/vcm loop's amplifier output, and
+  gf, the follower's gate it drives, brought out) and bias joining them. The stab bench injects at the
+  open pairs.
 
 ## Junctions and wire loads (a schematic is simulated as it will be built)
 - Junctions: every MOS carries ad, as, pd and ps by the kit's rule for nf fingers of width W (um), as
