@@ -55,41 +55,58 @@ DEVICES = [
     ("XM15", "pl",  4,    1,  1, "ncm", "vc3", "d3",  "d3",  "cc/9"),
     ("XM4",  "pl",  4,    1,  1, "outn", "vc2", "d2", "d2",  "cc/10"),
     ("XLp",  "pl",  2,    4,  1, "vss", "inp", "bp",  "bp",  "cc/11"),
-    # CMFB sense, replica and reference triodes with their common-gate devices (lvt, vdd well)
-    ("XM24", "pl",  0.5,  16, 1, "s1r", "outp", "vdd", "vdd", "p3"),
-    ("XM25", "pl",  0.5,  16, 1, "s1r", "outn", "vdd", "vdd", "p3"),
-    ("XM26", "pl",  4,    8,  1, "n28", "vb",  "s1r", "vdd", "p3"),
+    # CMFB, rows pc m8 p3 m9 pv stacked right above the core: every CM-loop net (n28, n29, cmo, vgf,
+    # vb) joins two neighbouring rows on a short local riser (doc/notes/bdota-layout-cm-wiring.md).
+    # cmo diode stacks (two in series, three stacks); each stack's lower device first, so that the
+    # stack's middle node joins two neighbouring pins
+    ("XM32b", "p",  0.42, 12, 1, "m32a", "cmo", "vdd", "vdd", "pc"),
+    ("XM32a", "p",  0.42, 12, 1, "cmo", "cmo", "m32a", "vdd", "pc"),
+    ("XM32d", "p",  0.42, 12, 1, "m32c", "cmo", "vdd", "vdd", "pc"),
+    ("XM32c", "p",  0.42, 12, 1, "cmo", "cmo", "m32c", "vdd", "pc"),
+    ("XM32f", "p",  0.42, 12, 1, "m32e", "cmo", "vdd", "vdd", "pc"),
+    ("XM32e", "p",  0.42, 12, 1, "cmo", "cmo", "m32e", "vdd", "pc"),
+    # sense mirror: diode XM28 among its three output units (into cmo); XM34 feeds the vb diode,
+    # at the row's end next to the trunk field (its gate, vbn, comes from there)
+    ("XM30a", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "m8"),
+    ("XM30b", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "m8"),
+    ("XM28", "n",   1.5,  20, 1, "n28", "n28", "vss", "vss", "m8"),
+    ("XM30c", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "m8"),
+    ("XM34", "n",   1,    4,  1, "vb",  "vbn", "vss", "vss", "m8"),
+    # CMFB sense, replica and reference triodes with their common-gate devices (lvt, vdd well):
+    # replica, reference, then sense, whose gates (outp, outn) face the trunk field
     ("XM22", "pl",  0.5,  16, 1, "s2r", "vcm", "vdd", "vdd", "p3"),
     ("XM23", "pl",  0.5,  16, 1, "s2r", "vcm", "vdd", "vdd", "p3"),
     ("XM27", "pl",  4,    8,  1, "vb",  "vb",  "s2r", "vdd", "p3"),
     ("XM35", "pl",  0.5,  16, 1, "s3r", "vcm", "vdd", "vdd", "p3"),
     ("XM36", "pl",  0.5,  16, 1, "s3r", "vcm", "vdd", "vdd", "p3"),
     ("XM37", "pl",  4,    8,  1, "n29", "vb",  "s3r", "vdd", "p3"),
-    # cmo and vgf diode stacks (two in series, three stacks each), alternating so they match
-    ("XM32a", "p",  0.42, 12, 1, "cmo", "cmo", "m32a", "vdd", "p1"),
-    ("XM32b", "p",  0.42, 12, 1, "m32a", "cmo", "vdd", "vdd", "p1"),
-    ("XM33a", "p",  0.42, 12, 1, "vgf", "vgf", "m33a", "vdd", "p1"),
-    ("XM33b", "p",  0.42, 12, 1, "m33a", "vgf", "vdd", "vdd", "p1"),
-    ("XM32c", "p",  0.42, 12, 1, "cmo", "cmo", "m32c", "vdd", "p1"),
-    ("XM32d", "p",  0.42, 12, 1, "m32c", "cmo", "vdd", "vdd", "p1"),
-    ("XM33c", "p",  0.42, 12, 1, "vgf", "vgf", "m33c", "vdd", "p1"),
-    ("XM33d", "p",  0.42, 12, 1, "m33c", "vgf", "vdd", "vdd", "p1"),
-    ("XM32e", "p",  0.42, 12, 1, "cmo", "cmo", "m32e", "vdd", "p2"),
-    ("XM32f", "p",  0.42, 12, 1, "m32e", "cmo", "vdd", "vdd", "p2"),
-    ("XM33e", "p",  0.42, 12, 1, "vgf", "vgf", "m33e", "vdd", "p2"),
-    ("XM33f", "p",  0.42, 12, 1, "m33e", "vgf", "vdd", "vdd", "p2"),
+    ("XM26", "pl",  4,    8,  1, "n28", "vb",  "s1r", "vdd", "p3"),
+    ("XM25", "pl",  0.5,  16, 1, "s1r", "outn", "vdd", "vdd", "p3"),
+    ("XM24", "pl",  0.5,  16, 1, "s1r", "outp", "vdd", "vdd", "p3"),
+    # reference mirror, drawn as the sense mirror one row down (same x: a gradient moves both alike)
+    ("XM31a", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
+    ("XM31b", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
+    ("XM29", "n",   1.5,  20, 1, "n29", "n29", "vss", "vss", "m9"),
+    ("XM31c", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
+    # vgf diode stacks, as the cmo stacks, right above the core's CMFF gates (XM13, XM14)
+    ("XM33b", "p",  0.42, 12, 1, "m33a", "vgf", "vdd", "vdd", "pv"),
+    ("XM33a", "p",  0.42, 12, 1, "vgf", "vgf", "m33a", "vdd", "pv"),
+    ("XM33d", "p",  0.42, 12, 1, "m33c", "vgf", "vdd", "vdd", "pv"),
+    ("XM33c", "p",  0.42, 12, 1, "vgf", "vgf", "m33c", "vdd", "pv"),
+    ("XM33f", "p",  0.42, 12, 1, "m33e", "vgf", "vdd", "vdd", "pv"),
+    ("XM33e", "p",  0.42, 12, 1, "vgf", "vgf", "m33e", "vdd", "pv"),
     # bias PMOS: the ib diode between its mirrors (pull-ups and the vbn feed)
     ("XUp",  "p",   16,   2,  2, "bp",  "ib",  "vdd", "vdd", "p2"),
     ("XB1",  "p",   8,    2,  1, "vbn", "ib",  "vdd", "vdd", "p2"),
     ("XB0",  "p",   32,   2,  4, "ib",  "ib",  "vdd", "vdd", "p2"),
     ("XUn",  "p",   16,   2,  2, "bn",  "ib",  "vdd", "vdd", "p2"),
     ("XB4",  "p",   1,    4,  1, "vbpc", "vbpc", "vdd", "vdd", "p2"),
-    # output sinks: cascodes and the bias NMOS in the third amplifier's row (room is there)
-    ("XM5",  "n",   20,   4,  2, "outp", "ncm", "t1", "vss", "n5"),
-    ("XM6",  "n",   20,   4,  2, "outn", "ncm", "t2", "vss", "n5"),
+    # bias NMOS and the output sinks' cascodes, right of the third amplifier (RA_FIRST): the cascode
+    # drains (outp, outn) at the row's right end, under the core's XM3/XM4 and next to their trunks
     ("XB2",  "n",   2,    4,  1, "vbn", "vbn", "vss", "vss", "n5"),
     ("XB3",  "n",   1,    4,  1, "vbpc", "vbn", "vss", "vss", "n5"),
-    ("XM34", "n",   1,    4,  1, "vb",  "vbn", "vss", "vss", "n5"),
+    ("XM6",  "n",   20,   4,  2, "outn", "ncm", "t2", "vss", "n5"),
+    ("XM5",  "n",   20,   4,  2, "outp", "ncm", "t1", "vss", "n5"),
     # outp and outn sink stacks interleaved unit by unit (matched)
     ("XM7c", "n",   9.5,  18, 1, "s1b", "ncm", "vss", "vss", "n1"),
     ("XM8c", "n",   9.5,  18, 1, "s2b", "ncm", "vss", "vss", "n1"),
@@ -97,20 +114,11 @@ DEVICES = [
     ("XM8b", "n",   9.5,  18, 1, "s2a", "ncm", "s2b", "vss", "n1"),
     ("XM7a", "n",   9.5,  18, 1, "t1",  "ncm", "s1a", "vss", "n1"),
     ("XM8a", "n",   9.5,  18, 1, "t2",  "ncm", "s2a", "vss", "n1"),
-    # CMFF stack (the diode side of the sinks) and the two CMFB mirror diodes
+    # CMFF stack (the diode side of the sinks)
     ("XM17c", "n",  9.5,  18, 1, "s3b", "ncm", "vss", "vss", "n2"),
     ("XM17b", "n",  9.5,  18, 1, "s3a", "ncm", "s3b", "vss", "n2"),
     ("XM17a", "n",  9.5,  18, 1, "t3",  "ncm", "s3a", "vss", "n2"),
     ("XM16", "n",   20,   4,  2, "ncm", "ncm", "t3",  "vss", "n2"),
-    ("XM28", "n",   1.5,  20, 1, "n28", "n28", "vss", "vss", "n2"),
-    ("XM29", "n",   1.5,  20, 1, "n29", "n29", "vss", "vss", "n2"),
-    # CMFB mirror outputs, sense (M30) and reference (M31) units alternating
-    ("XM30a", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "n3"),
-    ("XM31a", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "n3"),
-    ("XM30b", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "n3"),
-    ("XM31b", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "n3"),
-    ("XM30c", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "n3"),
-    ("XM31c", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "n3"),
 ]
 
 # Regulation amplifier bdota_ra (drawn three times, flat): local nets get the instance's prefix.
@@ -135,8 +143,17 @@ RA_INST = [
 ]
 PORTS = "inp inn outp outn vtune vcm ib cmo vg ra1 vc1 ra2 vc2 ra3 vc3 vdd vss".split()
 
-# rows, top to bottom: PMOS at the top, the core in the middle, NMOS at the bottom (under the MIMs)
-ROWS = ["p3", "p1", "p2", "cc", "n4", "n5", "n1", "n2", "n3"]
+# rows, top to bottom: bias and amplifier PMOS at the top, the CMFB chain (pc m8 p3 m9 pv) right
+# above the core, the core, then NMOS at the bottom (under the MIMs)
+ROWS = ["p2", "pc", "m8", "p3", "m9", "pv", "cc", "n5", "n4", "n1", "n2"]
+CM_ROWS = {"pc", "m8", "p3", "m9", "pv"}
+# rows drawn flush right, against the trunk field (the others start at the left edge)
+RIGHT = {"pc", "m8", "m9", "pv", "n5"}
+# rows where the regulation amplifier's devices come before the table's
+RA_FIRST = {"n5"}
+# nets joined on a local riser (met3 at the nets' own pins, not in the trunk field): the CM loop's.
+# cmo and vg are ports, labelled on their riser.
+LOCAL = ["n28", "n29", "cmo", "vgf", "vb", "vg"]
 
 # ----------------------------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and the dimensions used. Everything below is in nm (integers).
@@ -157,6 +174,7 @@ CUT = 170          # licon and mcon size
 PIN = 260          # met1 pin width (via1 enclosure 55 a side)
 TRK = 300          # met2 track width
 TRK_PITCH = 500
+TRK_PITCH_CM = 1000   # in the CMFB rows' channels: less coupling between the CM loop's nets
 TRUNK = 400        # met3 trunk width (via2 enclosure 100 a side)
 TRUNK_PITCH = 700
 GAP = 700          # diffusion to diffusion (or tap) in a row: implants 125 each side leave 450
@@ -250,7 +268,8 @@ def mos(x, yb, dv):
     for i in range(nf):                         # gates, contacted 450 nm under the diffusion
         gx = x + SD + i * (lg + SD)
         gc = gx + lg // 2
-        box("poly", gx, yb - 700, gx + lg, yb + wf + 150)
+        box("poly", gx, yb - 150, gx + lg, yb + wf + 150)         # gate with its end caps
+        box("poly", gc - 185, yb - 700, gc + 185, yb - 150)       # neck down to its contact
         box("licon", gc - 85, yb - 620, gc + 85, yb - 450)
         box("npc", gc - 185, yb - 720, gc + 185, yb - 350)
         box("li", gc - 85, yb - 780, gc + 85, yb - 370)
@@ -294,7 +313,7 @@ for inst, ports, nrow, prow in RA_INST:
 # channel's tracks under the row.
 # ----------------------------------------------------------------------------------------------
 rows = {}
-for dv in devs:
+for dv in sorted(devs, key=lambda d: not ("." in d["name"] and d["row"] in RA_FIRST)):
     piece = (dv["row"], dv["b"] if dv["kind"] != "n" else "sub")
     row = rows.setdefault(dv["row"].split("/")[0], [])
     if not row or row[-1][0] != piece:
@@ -302,13 +321,16 @@ for dv in devs:
     row[-1][1].append(dv)
 
 
+row_x0 = {}
+
+
 def place_row(rname, yb):
-    """draw a row with its diffusion bottom at yb: per piece a tap ring round its devices, and the
-    well; returns (pins, right edge)"""
+    """draw a row with its diffusion bottom at yb, from x = row_x0: per piece a tap ring round its
+    devices, and the well; returns (pins, right edge)"""
     hmax = max(nm(dv["W"] / dv["nf"]) for _, ds in rows[rname] for dv in ds)
     ytop = yb + hmax + RING_GAP + TAP_W              # ring: top bar over the diffusion,
     ybot = yb - 700 - RING_GAP - TAP_W               # bottom bar under the gate contacts
-    pins, x = [], 0
+    pins, x = [], row_x0.get(rname, 0)
     for (_, body), ds in rows[rname]:
         x0 = x
         x += TAP_W
@@ -324,16 +346,19 @@ def place_row(rname, yb):
     return pins, x - PIECE_GAP
 
 
-# first, measure the rows (nothing drawn): each net's span along its row
+# first, measure the rows (nothing drawn), then again with the rows in RIGHT moved flush right:
+# each net's pins along its row
 drawing[0] = False
-row_span, row_right = {}, {}
+row_right = {rname: place_row(rname, 0)[1] for rname in ROWS}
+for rname in RIGHT:
+    row_x0[rname] = max(row_right.values()) - row_right[rname]
+row_pinx, row_span = {}, {}
 for rname in ROWS:
     pins, row_right[rname] = place_row(rname, 0)
-    span = {}
-    for px, _, n in pins:
-        a, b = span.get(n, (px, px))
-        span[n] = (min(a, px), max(b, px))
-    row_span[rname] = span
+    px = row_pinx[rname] = {}
+    for x, _, n in pins:
+        px.setdefault(n, []).append(x)
+    row_span[rname] = {n: (min(v), max(v)) for n, v in px.items()}
 drawing[0] = True
 
 rows_of = {}
@@ -341,11 +366,42 @@ for rname in ROWS:
     for n in row_span[rname]:
         rows_of.setdefault(n, []).append(rname)
 # trunks: vss first (leftmost: the MIM bar reaches it without crossing another trunk), then the
-# other ports, then the nets that join rows
-trunk_nets = ["vss"] + [n for n in PORTS if n != "vss"] + \
-    sorted(n for n in rows_of if len(rows_of[n]) > 1 and n not in PORTS)
+# outputs (their pins sit at the right end of their rows), the other ports, then the nets that join
+# rows; the LOCAL nets instead get a riser at their pins
+trunk_nets = ["vss", "outp", "outn"] + [n for n in PORTS if n not in ("vss", "outp", "outn")
+                                        and n not in LOCAL] + \
+    sorted(n for n in rows_of if len(rows_of[n]) > 1 and n not in PORTS and n not in LOCAL)
 x_trunk0 = max(row_right.values()) + 3000
 trunk_x = {n: x_trunk0 + i * TRUNK_PITCH for i, n in enumerate(trunk_nets)}
+
+
+def riser_x(n):
+    """x of a local riser: where the tracks to it add least to the pins' spans (ties: nearest the
+    middle of those places); not over a pin (no via2 on a via1), and a trunk pitch from the risers
+    placed before it whose rows overlap"""
+    spans = [row_span[r][n] for r in rows_of[n]]
+    pinx = sorted({x for r in rows_of[n] for x in row_pinx[r][n]})
+    cand = sorted({(a + b) // 2 // 5 * 5 for a, b in zip(pinx, pinx[1:])} | set(pinx))
+    cost = {x: sum(max(0, a - x) + max(0, x - b) for a, b in spans) for x in cand}
+    best = min(cost.values())
+    good = [x for x in cand if cost[x] == best]
+    mid = (good[0] + good[-1]) // 2
+    ri = [ROWS.index(r) for r in rows_of[n]]
+    lo, hi = min(ri), max(ri)
+    for x in sorted(cand, key=lambda x: (cost[x], abs(x - mid))):
+        if any(abs(x - p) < 700 for p in pinx):
+            continue
+        if all(abs(x - trunk_x[m]) >= TRUNK_PITCH or hi < rlo or lo > rhi
+               for m, (rlo, rhi) in riser_rows.items()):
+            return x
+    raise SystemExit(f"no place for the riser of {n}")
+
+
+riser_rows = {}
+for n in LOCAL:
+    trunk_nets.append(n)
+    trunk_x[n] = riser_x(n)
+    riser_rows[n] = (min(ROWS.index(r) for r in rows_of[n]), max(ROWS.index(r) for r in rows_of[n]))
 
 # then draw them top down, each channel with its tracks: nets in order of their leftmost pin; a
 # net that stays in the row shares a track with one that ends 1 um before it starts
@@ -360,7 +416,7 @@ for rname in ROWS:
     for n in sorted(span, key=lambda n: span[n][0]):
         a, b = span[n]
         if n in trunk_x:
-            b = trunk_x[n]
+            a, b = min(a, trunk_x[n]), max(b, trunk_x[n])
         for i, e in enumerate(ends):
             if e + 1000 < a:
                 ends[i], track_of[n] = b, i
@@ -369,8 +425,9 @@ for rname in ROWS:
             ends.append(b)
             track_of[n] = len(ends) - 1
     y0 = yb - 700 - RING_GAP - TAP_W - WELL_M - 400      # first track, under the ring and well
-    row_tracks[rname] = {n: y0 - i * TRK_PITCH for n, i in track_of.items()}
-    y_top = y0 - (len(ends) - 1) * TRK_PITCH - TRK // 2 - 1500
+    pitch = TRK_PITCH_CM if rname in CM_ROWS else TRK_PITCH
+    row_tracks[rname] = {n: y0 - i * pitch for n, i in track_of.items()}
+    y_top = y0 - (len(ends) - 1) * pitch - TRK // 2 - 1500
 y_bottom = y_top
 
 # ----------------------------------------------------------------------------------------------
@@ -388,6 +445,7 @@ for rname in ROWS:
     for n, ty in tracks.items():
         x2 = trunk_x[n] if n in trunk_x else max(xs[n])
         wire("met2", min(xs[n]), ty, x2, ty, TRK)
+        wire("met2", min(xs[n]), ty, max(xs[n]), ty, TRK)     # a local riser may stand among the pins
         if n in trunk_x:
             via_stack(x2, ty, 2, 3)
             trunk_y.setdefault(n, []).append(ty)
