@@ -88,18 +88,20 @@ DEVICES = [
     ("XM31b", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
     ("XM29", "n",   1.5,  20, 1, "n29", "n29", "vss", "vss", "m9"),
     ("XM31c", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
-    # vgf diode stacks, as the cmo stacks, right above the core's CMFF gates (XM13, XM14)
+    # the level shifters' pull-ups (bp, bn: their riser into the core is short), then the vgf
+    # diode stacks, as the cmo stacks, right above the core's CMFF gates (XM13, XM14)
+    ("XUp",  "p",   16,   2,  2, "bp",  "ib",  "vdd", "vdd", "pv"),
+    ("XUn",  "p",   16,   2,  2, "bn",  "ib",  "vdd", "vdd", "pv"),
     ("XM33b", "p",  0.42, 12, 1, "m33a", "vgf", "vdd", "vdd", "pv"),
     ("XM33a", "p",  0.42, 12, 1, "vgf", "vgf", "m33a", "vdd", "pv"),
     ("XM33d", "p",  0.42, 12, 1, "m33c", "vgf", "vdd", "vdd", "pv"),
     ("XM33c", "p",  0.42, 12, 1, "vgf", "vgf", "m33c", "vdd", "pv"),
     ("XM33f", "p",  0.42, 12, 1, "m33e", "vgf", "vdd", "vdd", "pv"),
     ("XM33e", "p",  0.42, 12, 1, "vgf", "vgf", "m33e", "vdd", "pv"),
-    # bias PMOS: the ib diode between its mirrors (pull-ups and the vbn feed)
-    ("XUp",  "p",   16,   2,  2, "bp",  "ib",  "vdd", "vdd", "p2"),
+    # bias PMOS: the ib diode and its mirrors (vbn feed, vbpc diode); the level shifters' pull-ups
+    # XUp, XUn stand in row pv, right above the core that their drains (bp, bn) reach
     ("XB1",  "p",   8,    2,  1, "vbn", "ib",  "vdd", "vdd", "p2"),
     ("XB0",  "p",   32,   2,  4, "ib",  "ib",  "vdd", "vdd", "p2"),
-    ("XUn",  "p",   16,   2,  2, "bn",  "ib",  "vdd", "vdd", "p2"),
     ("XB4",  "p",   1,    4,  1, "vbpc", "vbpc", "vdd", "vdd", "p2"),
     # bias NMOS and the output sinks' cascodes, right of the third amplifier (RA_FIRST): the cascode
     # drains (outp, outn) at the row's right end, under the core's XM3/XM4 and next to their trunks
@@ -153,7 +155,12 @@ RIGHT = {"pc", "m8", "m9", "pv", "n5"}
 RA_FIRST = {"n5"}
 # nets joined on a local riser (met3 at the nets' own pins, not in the trunk field): the CM loop's.
 # cmo and vg are ports, labelled on their riser.
-LOCAL = ["n28", "n29", "cmo", "vgf", "vb", "vg"]
+# The bodies (bn, bp) and the regulated drains (d1..d3, down to their amplifiers) too: they load
+# the loop less on short risers.
+LOCAL = ["n28", "n29", "cmo", "vgf", "vb", "vg", "bn", "bp", "d1", "d2", "d3"]
+# nets whose track in a channel of 0.5 um pitch gets an empty track either side (less coupling):
+# vg, the gates of three OTAs on the cmo node of one in the biquad
+ISOLATE = {"vg"}
 
 # ----------------------------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and the dimensions used. Everything below is in nm (integers).
@@ -417,6 +424,10 @@ for rname in ROWS:
         a, b = span[n]
         if n in trunk_x:
             a, b = min(a, trunk_x[n]), max(b, trunk_x[n])
+        if n in ISOLATE and rname not in CM_ROWS:
+            ends += [float("inf")] * 3 if ends else [float("inf")] * 2
+            track_of[n] = len(ends) - 2
+            continue
         for i, e in enumerate(ends):
             if e + 1000 < a:
                 ends[i], track_of[n] = b, i
