@@ -5,19 +5,26 @@ Run: $PYTHON_EXE layout/bdota.py   ->  build/gds/bdota.gds (cell bdota, everythi
 Structure
 - Devices stand in rows (ROWS, top to bottom). In a row each device is a horizontal diffusion crossed
   by vertical gates (W up, L across); the fingers of one device share diffusion. Diffusion bottoms
-  are aligned in a row.
+  are aligned in a row. Rows start at the left edge; those in RIGHT end flush with the trunk field.
+- The CMFB chain stands in five rows right above the core (pc: cmo diode stacks, m8: sense mirror,
+  p3: lvt sense/replica/reference triodes, m9: reference mirror, pv: level-shifter pull-ups and vgf
+  diode stacks), so that each of its loop nets joins two neighbouring rows.
 - Well pieces: consecutive p-devices of one body net share an n-well piece; an n-device run is a
   substrate piece. Pieces are 2.5 um apart (n-well spacing 1.27 um). A contacted tap ring runs
   round every piece (n-tap to the well's net inside a well, p-tap to vss round the NMOS), so no
   diffusion is more than W/2 + 0.5 um from a tap. Wells of one net in several pieces join by metal.
 - Every terminal comes down on a vertical met1 "pin": each source/drain contact column, each gate
-  through a poly contact just under the diffusion, and each tap ring from its left side.
+  through a poly contact just under the diffusion (on a poly neck; mid-gate, or near one end for the
+  gates in GATE_END), and each tap ring from its left side.
 - Under each row is a channel of horizontal met2 tracks: one per net that leaves the row, several
-  nets that stay in the row share a track where their spans do not overlap. A pin ends on its net's
-  track with a via1.
+  nets that stay in the row share a track where their spans do not overlap (TRACK_FIRST nets
+  first, ISOLATE nets with an empty track either side, 1 um pitch in the CMFB rows). A pin ends on
+  its net's track with a via1.
 - Right of all rows is the trunk field: one vertical met3 trunk per net that leaves its row (or is a
-  port); each such track runs right to its trunk and drops a via2 there. Port labels sit on the
-  trunks (met3, top cell).
+  port); each such track runs right to its trunk and drops a via2 there. The LOCAL nets (the CM
+  loop's, the bodies, the regulated drains) get their vertical met3 among their own pins instead: a
+  local riser where the tracks to it add least, a trunk pitch from any other riser across the same
+  rows. Port labels sit on the trunks and risers (met3, top cell): cmo and vg on theirs.
 - The three 1.25 pF MIM capacitors (one per regulation amplifier) lie over the NMOS rows at the
   bottom left (nothing there uses met3); their bottom plates are vss and reach the vss trunk (the
   leftmost) on a met3 bar; each top plate reaches its amplifier's output trunk on met4.
@@ -158,6 +165,14 @@ RA_FIRST = {"n5"}
 # The bodies (bn, bp) and the regulated drains (d1..d3, down to their amplifiers) too: they load
 # the loop less on short risers.
 LOCAL = ["n28", "n29", "cmo", "vgf", "vb", "vg", "bn", "bp", "d1", "d2", "d3"]
+# gates contacted near one end ("l" or "r") instead of the middle, so that a net's gate pins come
+# closer together: the mirrors' and the diode stacks' ends that face their row's other pins
+GATE_END = {"XM30a": "r", "XM30b": "l", "XM28": "l", "XM30c": "l",
+            "XM31a": "r", "XM31b": "l", "XM29": "l", "XM31c": "l",
+            "XM32b": "r", "XM33b": "r", "XM1a": "r", "XM1b": "l"}
+# tracks taken first, in this order, in a row's channel: the mirror's gate track outermost (next
+# to the row), vss between it and the drains' track (cmo, vgf), which it shields from the gates
+TRACK_FIRST = {"m8": ["n28", "vss"], "m9": ["n29", "vss"]}
 # nets whose track in a channel of 0.5 um pitch gets an empty track either side (less coupling):
 # vg, the gates of three OTAs on the cmo node of one in the biquad
 ISOLATE = {"vg"}
@@ -274,7 +289,7 @@ def mos(x, yb, dv):
         pins.append((cx, contact_column(cx, yb, yb + wf) + 60, dv["d"] if j % 2 else dv["s"]))
     for i in range(nf):                         # gates, contacted 450 nm under the diffusion
         gx = x + SD + i * (lg + SD)
-        gc = gx + lg // 2
+        gc = {"l": gx + 300, "r": gx + lg - 300}.get(GATE_END.get(dv["name"]), gx + lg // 2)
         box("poly", gx, yb - 150, gx + lg, yb + wf + 150)         # gate with its end caps
         box("poly", gc - 185, yb - 700, gc + 185, yb - 150)       # neck down to its contact
         box("licon", gc - 85, yb - 620, gc + 85, yb - 450)
@@ -420,10 +435,15 @@ for rname in ROWS:
     row_pins[rname], _ = place_row(rname, yb)
     span = row_span[rname]
     ends, track_of = [], {}
-    for n in sorted(span, key=lambda n: span[n][0]):
+    first = TRACK_FIRST.get(rname, [])
+    for n in first + sorted((n for n in span if n not in first), key=lambda n: span[n][0]):
         a, b = span[n]
         if n in trunk_x:
             a, b = min(a, trunk_x[n]), max(b, trunk_x[n])
+        if n in first:
+            ends.append(float("inf"))
+            track_of[n] = len(ends) - 1
+            continue
         if n in ISOLATE and rname not in CM_ROWS:
             ends += [float("inf")] * 3 if ends else [float("inf")] * 2
             track_of[n] = len(ends) - 2
@@ -456,7 +476,7 @@ for rname in ROWS:
     for n, ty in tracks.items():
         x2 = trunk_x[n] if n in trunk_x else max(xs[n])
         wire("met2", min(xs[n]), ty, x2, ty, TRK)
-        wire("met2", min(xs[n]), ty, max(xs[n]), ty, TRK)     # a local riser may stand among the pins
+        wire("met2", min(xs[n]), ty, max(xs[n]), ty, TRK)     # a local riser may stand among pins
         if n in trunk_x:
             via_stack(x2, ty, 2, 3)
             trunk_y.setdefault(n, []).append(ty)
@@ -484,6 +504,12 @@ for k, (inst, ports, _, _) in enumerate(RA_INST):
     trunk_y[out].append(yh)
 box("met3", 1800, y_mim - 200, trunk_x["vss"], y_mim + 1500)
 trunk_y["vss"].append(y_mim + 700)
+# no local riser comes within 1.4 um of a MIM (capm and its plate keep 1.34 um from other met3)
+mim = db.Box(2000 - 1600, y_mim - 1600, 2000 + len(RA_INST) * (cw + 2500) - 900, y_mim + cl + 1600)
+for n in LOCAL:
+    r = db.Box(trunk_x[n] - TRUNK // 2, min(trunk_y[n]) - 500,
+               trunk_x[n] + TRUNK // 2, max(trunk_y[n]) + 500)
+    assert not r.overlaps(mim), f"the riser of {n} meets a MIM capacitor"
 
 for n in trunk_nets:
     ys = trunk_y[n]
