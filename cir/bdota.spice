@@ -4,21 +4,29 @@
 * here: cmo/vg (CMFB), ra1/vc1, ra2/vc2 (core regulation), ra3/vc3 (CMFF regulation); biquad joins them.
 * ib: 1.0 uA leaves through this pin into the bias block's sink; every branch is mirrored from it.
 *
-* Proposed tuning span (vt = vdd - vtune, the same at every corner): vt_lo = 0.04 V, vt_hi = 0.24 V.
-* Measured on this netlist (dev benches, schematic; outputs held at vcm for gm):
-*   gm at vt = 0.04 V (dev gm): 0.514 tt, 0.441 ss_hot, 0.543 ss_cold, 0.578 ff_cold, 0.469 ff_hot uS;
-*   gm = 1.78 uS near vt = 0.150 V at tt (dev gm: 1.564 at 0.13, 1.885 at 0.16);
-*   gm at vt = 0.25 V (dev gm): 2.75 tt, 2.41 ss_hot, 2.88 ss_cold, 3.06 ff_cold, 2.54 ff_hot uS;
-*   output CM within 2.1 mV of vcm over vt = 0.04..0.24 V at all five corners (dev op);
-*   supply 11.05 uA at tt, vt = 0.15 V (dev op); DC gain 44.8 to 49.7 dB at tt over the span (dev small);
-*   phase margins at tt, 20 pF per output: CMFB 84 to 88 deg, regulation loops 64.8 to 77.2 deg (dev loops).
-* Open: output CM under mismatch, 5 samples at tt: sigma 10.9 mV at vt = 0.15 V, one sample 60 mV at
-* the span's low end (note "bdota: output common mode under mismatch").
+* Tuning span (locked corner parameters; vt = vdd - vtune, the same at every corner): vt_lo = 0.04 V,
+* vt_hi = 0.24 V. Figures on this netlist (schematic with junctions), each with its run (signoff sim):
+*   gm, outputs held at vcm (dev/bdota gm bench): at vt = 0.04 V 0.508 tt, 0.438 ss_hot,
+*   0.537 ss_cold, 0.568 ff_cold, 0.464 ff_hot uS; at vt = 0.25 V 2.66 tt, 2.36 ss_hot, 2.78 ss_cold,
+*   2.91 ff_cold, 2.46 ff_hot uS.
+*   alone, 20 pF loads (dev/bdota op bench, tt, vt = 0.15 V): supply 10.69 uA (ib diode included);
+*   output CM within 2.05 mV of vcm over the span at all five corners (op bench, each corner);
+*   DC gain 45.9 to 50.6 dB at tt over the span (dev/bdota small bench).
+*   In the channel (bench/tune.sp, each corner): cutoff 2.18 (ss_hot) to 3.58 kHz (ff_cold) at vt_lo,
+*   11.39 (ss_hot) to 17.77 kHz (ff_cold) at vt_hi.
+*   Loops in place in the biquad (bench/stab.sp, each corner, worst over vt_lo, the 10 kHz setting and
+*   vt_hi): n1 CM loop (OTA 2's CMFB on OTAs 1 to 3) 54.0 (ss_cold) to 55.7 deg (ff_hot), least at vt_hi,
+*   crossing 70 to 91 kHz there; out CM loop (OTA 4) 85.1 to 85.3 deg; regulation loops 56.4 (ff_cold)
+*   to 67.4 deg (ss_hot).
+*   Output CM under mismatch (bench/cmrr.sp, 30 fixed-seed samples at tt, in the channel at 10 kHz):
+*   worst CM error 36.8 mV over the outputs, n1 and the preamplifier (notes bdota-cm-mismatch,
+*   bdota-triode-overdrive).
 
 * Regulation amplifier: folded cascode, NMOS input (its inputs sit near vdd), after Fig. 7(b).
 * Holds fb at ref; out falls when fb rises (out drives the gate of a PMOS cascode above fb).
 .subckt bdota_ra ref fb out vbp vbpc vbn vdd vss
-XA0  tl  vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail 0.5 uA: 2x the 0.25 uA vbn diode
+XA0  tl  vbn  vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=16 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ tail from the vbn diode at its L; W/L 2.2x XB2's leaves in the fold about what the
+* first cut's L=4 pair left: the fold's mirror noise grows with its current (note bdota-cm-mismatch, attempt 3)
 XA1  fa  ref  tl  vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, 200 um^2 for 1/f noise (design review R3)
 XA2  fb2 fb   tl  vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, matched to XA1
 XA5  fa  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ top source 0.375 uA (0.25 pair + 0.125 folded), weak inversion: works at Vsd 0.12-0.15 V
@@ -35,8 +43,8 @@ XCc  out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25          $ 1.25 pF: dominant p
 * ---- bias: PMOS diode at ib (1.0 uA), mirrors in weak/moderate inversion (L=2 for matching and ro)
 XB0  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ib diode, 4 units of 8/2 per 0.25 uA
 XB1  vbn  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA into the NMOS bias diode
-XB2  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS bias diode, unit 2/4 per 0.25 uA
-XB3  vbpc vbn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.125 uA for the folded-cascode gate bias
+XB2  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS bias diode, 0.25 uA; 128 um^2 (with M34) for the CMFB reference's match between OTAs
+XB3  vbpc vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.125 uA for the folded-cascode gate bias; L as XB2
 XB4  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-W/L diode: vbpc about 0.2 V + Vsg below the cascodes' Vsg
 
 * ---- level shifters (cir/README contract): lvt W=2 L=4 follower, own well, body at source, 0.5 uA
@@ -46,7 +54,7 @@ XUp  bp   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 XUn  bn   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pull-up 0.5 uA
 
 * ---- core: triode pair M1/M2, sources at vdd, bodies driven (own wells), gates at vg (CMFB)
-* gm = beta K Vsd: W/L = 0.5 gives 1.78 uS near Vsd 0.15 V at tt; L=8 for matching and 1/f.
+* gm = beta K Vsd: W/L = 0.5 sets the 10 kHz setting near the span's middle (header); L=8 for matching and 1/f.
 * Each of M1, M2 is two unit halves of W=2 (the CMFF M13, M14 are one unit each), so that the
 * CMFF halves match the core per unit width (narrow-width effects cancel).
 XM1a d1   vg   vdd bn  sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ M1 half; body from inn so I_outp = +gm vd/2
@@ -84,7 +92,8 @@ XM8c s2b  ncm  vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=18 ad=2.755 as=2.755 pd=1
 XM22 s2r  vcm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ vb replica triode, gate at vcm; W/L sets the sense Vsd near 0.1 V
 XM23 s2r  vcm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ vb replica triode, gate at vcm
 XM27 vb   vb   s2r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode: vb sets a small Vsd on the triode pairs
-XM34 vb   vbn  vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica current 0.125 uA (half unit)
+XM34 vb   vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica current 0.125 uA (half XB2); 64 um^2: it sets vgf, and the
+* n1 loop holds one cmo against three OTAs' vgf, so their spread is a CM error (note bdota-cm-mismatch)
 XM24 s1r  outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sense triode, gate at outp (triode: DM cancels in the sum)
 XM25 s1r  outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sense triode, gate at outn
 XM26 n28  vb   s1r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, holds the sense Vsd; 32 um^2: its dVt is a share of Vsd
@@ -96,12 +105,13 @@ XM28 n28  n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3
 XM30a cmo n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ inverts the sense current into the cmo diode, unit 1 of 3
 XM30b cmo n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit 2 of 3 (own instance: own mismatch draw)
 XM30c cmo n28  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit 3 of 3
-XM32a cmo cmo  m32a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cmo diode stack 1 of 3, 2 in series (L 24): Vsg = |Vtp| + V0 target
-XM32b m32a cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM32c cmo cmo  m32c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack 2 of 3
-XM32d m32c cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM32e cmo cmo  m32e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack 3 of 3
-XM32f m32e cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM32a cmo cmo  m32a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cmo diode stack 1 of 3, 2 in series (L 18): Vsg = |Vtp| + V0, V0 just above the triodes' Vsd at vt_hi
+* (note bdota-triode-overdrive: a smaller V0 cut the regulation amplifiers' noise through gds1 and moved the cmo pole up)
+XM32b m32a cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM32c cmo cmo  m32c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack 2 of 3
+XM32d m32c cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM32e cmo cmo  m32e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stack 3 of 3
+XM32f m32e cmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM35 s3r  vcm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference triode, gate at vcm (as M24)
 XM36 s3r  vcm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference triode, gate at vcm (as M25)
 XM37 n29  vb   s3r vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as M26
@@ -109,10 +119,10 @@ XM29 n29  n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3
 XM31a vgf n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as M30a-c (3:1 into three stacks)
 XM31b vgf n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM31c vgf n29  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XM33a vgf vgf  m33a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vgf diode (CMFF gates), as M32a-f
-XM33b m33a vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM33c vgf vgf  m33c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM33d m33c vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM33e vgf vgf  m33e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM33f m33e vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM33a vgf vgf  m33a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vgf diode (CMFF gates), as M32a-f
+XM33b m33a vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM33c vgf vgf  m33c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM33d m33c vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM33e vgf vgf  m33e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM33f m33e vgf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bdota

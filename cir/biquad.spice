@@ -20,15 +20,16 @@
 * drives the triode gates of OTAs 1, 2 and 3 (vg_1 = vg_2 = vg_3 = cmo_2); cmo_1 and cmo_3 stay on their
 * own internal loads. OTA 4 alone drives out: cmo_4 -> vg_4. Every regulation pair ra_k -> vc_k is joined.
 *
-* Measured with cir/bdota.spice as it stood on 2026-12-23 (dev bench biquad_ac, vt bisected to fc = 10 kHz,
-* 2 pF loads, bias block included): tt: vt = 0.150 V, gain -0.039 dB at 1 kHz, no peaking, output CM
-* vcm - 0.19 mV, n1 CM vcm - 0.19 mV, 44.9 uA from vdd (four ib diodes included); vt = 0.200 ss_hot,
-* 0.162 ss_cold, 0.116 ff_cold, 0.144 ff_hot, CM within 1.5 mV of vcm at all five. CM loops (dev bench
-* biquad_cm, tt, vt = 0.15 V): n1 48 dB, unity gain 30 kHz, 87 deg; out 48 dB, 7.7 kHz, 90 deg.
-* Open under mismatch (biquad_ac, tt, 5 samples): output CM -111 to +57 mV from vcm, n1 CM -44 to +50 mV,
-* OTA 3's bodies 0.183 to 0.372 V below vdd (window 0.225 to 0.275 V), gain at 1 kHz -0.99 to +0.39 dB:
-* bdota's CM sensing error moves the next OTA's bodies and so its gm (note biquad-cm-error-mismatch).
-*
+* Figures in the channel, on this netlist with cir/bdota.spice (schematics with junctions and wire
+* loads), each with its run (signoff sim signoff/cirtri.toml): the 10 kHz setting at vt = 0.154 V tt,
+* 0.205 ss_hot, 0.166 ss_cold, 0.120 ff_cold, 0.148 ff_hot (stab bench's bisection); the four OTAs draw
+* 43.1 uA from vdd at tt at that setting (48.4 uA at vt_hi), four ib diodes included (dev/channel
+* current bench). CM loops in place (stab bench, worst over vt_lo, the 10 kHz setting and vt_hi): n1 54.0 (ss_cold) to 55.7 deg
+* (ff_hot), least at vt_hi where it crosses 70 to 91 kHz; out 85.1 to 85.3 deg. Under mismatch (cmrr
+* bench, 30 fixed-seed samples at tt): CM error at most 36.8 mV at the outputs, n1 or the
+* preamplifier; bodies at most 0.302 V below vdd at rest; peaking at most 0.011 dB (notes
+* bdota-cm-mismatch, biquad-cm-error-mismatch).
+
 * biquad_open brings every loop-break pair out unjoined (design review R7) for the stab bench;
 * biquad is biquad_open with the joins made in its instance line.
 * Ports: inp inn outp outn vtune vcm ib1 ib2 ib3 ib4 vdd vss; each ib_k sinks OTA k's 1.0 uA.

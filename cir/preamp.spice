@@ -72,11 +72,15 @@ XMcpp outp vbpc tpp  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 XMcpn outn vbpc tpn  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * top sources, 2 uA a side: 1 uA fixed (one unit on ib) + 1 uA from the CMFB (one unit on its 1 uA
 * diode, range 0 to 2 uA: covers mirror errors of the sink-minus-input balance); the CMFB's share is
-* kept to one unit so that the CM loop's gain crossing stays below its parasitic poles
+* kept to one unit so that the CM loop's gain crossing stays below its parasitic poles. The two CMFB
+* units are W=4.1 against the cmo diode's 4: at their Vsd near 0.3 V they carry a few percent less than
+* the diode (channel-length modulation at L=4), a systematic imbalance that the error pair otherwise
+* corrects with a static output CM error (with the tail below: -3.5 mV at ss_hot before, +0.9 mV after,
+* dev/channel cmswing bench)
 XMtfp tpp  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMtfn tpn  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtcp tpp  cmg  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtcn tpn  cmg  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtcp tpp  cmg  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XMtcn tpn  cmg  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4.1 l=4 ad=1.189 as=1.189 pd=8.78 ps=8.78
 
 * ---- CMFB: PMOS followers, triode-PMOS sense resistors, replica follower at vcm, NMOS pair ----
 * followers 0.5 uA (half a unit; 1/gm ~70 kOhm by hand, against the sense network's capacitance), body on
@@ -90,19 +94,26 @@ XMfn  vss  outn fon  fon  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd
 XMfr  vss  vcm  for  for  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sense resistors: triode PMOS (lvt, on at ss_cold), gate at vss, of order 1 MOhm a string (hand estimate):
 * far above the followers' 1/gm, and little signal current out of their 0.5 uA
-* (two L=20 in series a side: the kit's models stop at L=20)
-XMrp1 rsp  vss  fop  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrp2 cms  vss  rsp  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrn1 rsn  vss  fon  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrn2 cms  vss  rsn  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (two L=20 in series a side: the kit's models stop at L=20). Each string's bodies sit at its own follower
+* output (fop, fon; the followers' wells): with the body at vdd the threshold rose as the string's voltage
+* fell, so the conductance followed the signal more steeply and the sensed CM (cms) rose with the square
+* of the swing; the CMFB then pulled the output CM down by up to 19.1 mV at the peaks of 0.5 Vpp out
+* (ss_hot; 9.6 mV with the bodies here, dev/channel cmswing bench), which moved OTA 1's bodies toward
+* the vsb row (note preamp-cm-sense-nonlinearity)
+XMrp1 rsp  vss  fop  fop  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrp2 cms  vss  rsp  fop  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrn1 rsn  vss  fon  fon  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrn2 cms  vss  rsn  fon  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MIM bypass across each sense string (300 fF): the strings' own channel capacitance would put a pole
 * near 1 MHz in the CM loop; the bypass makes the sensing a capacitive divider there
 XCbp  fop  cms  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCbn  fon  cms  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-* error amplifier: about 2 uA tail (twice the NMOS unit's W/L), pair in weak inversion: its gm, through
-* the one-unit mirror, sets the static CM error (a few mV) and the CM loop's crossing (0.76-0.99 MHz);
-* the diode on the reference side is cmo (outputs up -> less top current: negative feedback)
-XMct  ctl  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=20 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* error amplifier: 2 uA tail made of two NMOS units exactly as the sinks are (each two W=5 L=20 in
+* series), so that it tracks the sinks over corners (a single L=20 device against the stacked diode did not); pair in
+* weak inversion: its gm, through the one-unit mirror, sets the CM loop's crossing; the diode on the
+* reference side is cmo (outputs up -> less top current: negative feedback)
+XMct  ctl  vbn  cts  vss  sky130_fd_pr__nfet_01v8 w=5 l=20 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMcts cts  vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=5 l=20 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMcs  cd1  cms  ctl  vss  sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcr  cmo  for  ctl  vss  sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMcl1 cd1  cd1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -116,6 +127,7 @@ Cw_cmg cmg vss 10f
 Cw_cd1 cd1 vss 10f
 Cw_cms cms vss 10f
 Cw_ctl ctl vss 10f
+Cw_cts cts vss 10f
 Cw_fn fn vss 10f
 Cw_fns fns vss 10f
 Cw_fon fon vss 10f

@@ -45,7 +45,7 @@ let x = (@m.xdut.xr1.xa5.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xr1.xa6.msky130_fd
 echo "i_ra1_ua = $&x"
 let x = (@m.xdut.xr3.xa5.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xr3.xa6.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "i_ra3_ua = $&x"
-let x = (@m.xdut.xm34.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm28.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm30.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm29.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm31.msky130_fd_pr__nfet_01v8[id])*1e6
+let x = (@m.xdut.xm34.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm28.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm30a.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm30b.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm30c.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm29.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm31a.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm31b.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm31c.msky130_fd_pr__nfet_01v8[id])*1e6
 echo "i_cmfb_ua = $&x"
 let x = (@m.xdut.xb1.msky130_fd_pr__pfet_01v8[id]+@m.xdut.xb3.msky130_fd_pr__nfet_01v8[id])*1e6
 echo "i_bias_ua = $&x"

@@ -18,3 +18,8 @@ vt_hi): pm_ota_cm 47.4 tt, 48.3 ss_hot, 46.6 ss_cold, 45.9 ff_cold, 47.8 ff_hot 
 little margin: the crossing rose from 49 to 59 kHz at the 10 kHz setting, and the next pole (the
 sense diode n28 now drives three units, a hand reading) is near. A CMFB with a gain stage ahead of
 cmo, which the CM accuracy under mismatch also asks for (bdota-cm-mismatch), is the next step.
+
+**Later.** With junctions and wire loads the margin read 45.6 deg at ff_cold. The cmo pole was moved
+up by a smaller gate drive of the triode pair (shorter diode stacks, note bdota-triode-overdrive):
+pm_ota_cm 54.0 to 55.7 deg at the five corners (stab bench). The gain stage ahead of cmo was tried
+and not kept: at k = 2 it left 22.3 deg (note bdota-cm-mismatch, attempt 3).
