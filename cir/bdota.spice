@@ -40,7 +40,8 @@ XCc  out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25          $ 1.25 pF: dominant p
 
 .subckt bdota inp inn outp outn vtune vcm ib cmo vg ra1 vc1 ra2 vc2 ra3 vc3 vdd vss
 
-* ---- bias: PMOS diode at ib (1.0 uA), mirrors in weak/moderate inversion (L=2 for matching and ro)
+* ---- bias: PMOS diode at ib (1.0 uA), mirrors in weak/moderate inversion (PMOS L=2; the NMOS mirrors
+* from vbn L=16, for the match of the CMFB reference between OTAs)
 XB0  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ib diode, 4 units of 8/2 per 0.25 uA
 XB1  vbn  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA into the NMOS bias diode
 XB2  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS bias diode, 0.25 uA; 128 um^2 (with M34) for the CMFB reference's match between OTAs

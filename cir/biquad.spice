@@ -24,11 +24,11 @@
 * loads), each with its run (signoff sim signoff/cirtri.toml): the 10 kHz setting at vt = 0.154 V tt,
 * 0.205 ss_hot, 0.166 ss_cold, 0.120 ff_cold, 0.148 ff_hot (stab bench's bisection); the four OTAs draw
 * 43.1 uA from vdd at tt at that setting (48.4 uA at vt_hi), four ib diodes included (dev/channel
-* current bench). CM loops in place (stab bench, worst over vt_lo, the 10 kHz setting and vt_hi): n1 54.0 (ss_cold) to 55.7 deg
-* (ff_hot), least at vt_hi where it crosses 70 to 91 kHz; out 85.1 to 85.3 deg. Under mismatch (cmrr
-* bench, 30 fixed-seed samples at tt): CM error at most 36.8 mV at the outputs, n1 or the
-* preamplifier; bodies at most 0.302 V below vdd at rest; peaking at most 0.011 dB (notes
-* bdota-cm-mismatch, biquad-cm-error-mismatch).
+* current bench). CM loops in place (stab bench, worst over vt_lo, the 10 kHz setting and vt_hi):
+* n1 54.0 (ss_cold) to 55.7 deg (ff_hot), least at vt_hi where it crosses 70 to 91 kHz; out 85.1 to
+* 85.3 deg. Under mismatch (cmrr bench, 30 fixed-seed samples at tt): CM error at most 36.8 mV at the
+* outputs, n1 or the preamplifier; bodies at most 0.302 V below vdd at rest; peaking at most 0.011 dB
+* (notes bdota-cm-mismatch, biquad-cm-error-mismatch).
 
 * biquad_open brings every loop-break pair out unjoined (design review R7) for the stab bench;
 * biquad is biquad_open with the joins made in its instance line.

@@ -41,4 +41,6 @@ stab bench, pm_preamp_cm: 67.2, 73.4, 73.5, 60.0, 61.0 deg before and 67.3, 72.6
 
 ff_hot keeps the least margin to the 0.385 V aimed at: there the bias block's replica holds the bodies'
 rest level at vdd - 0.2597 V (cir/bias.spice header), the swing adds 0.123 V and the sense strings' own
-remaining nonlinearity (gate at vss, the conductance still follows V) about 5 mV at the peaks.
+remaining nonlinearity (gate at vss, the conductance still follows V) about 5 mV at the peaks
+(cmswing at ff_hot: the preamplifier's CM -0.8 mV at rest and -6.9 mV at the peaks before, +0.1 and
+-5.0 mV after; OTA 1's bodies 0.3872 V before, 0.3854 V after).
