@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the channel's table of results from a whole `signoff run` of signoff/cirtri.toml.
+"""Writes the channel's table of results from a whole `signoff run` of each configuration.
 
 Reads build/signoff/cirtri/report.json (each row's status) and every run.log under
-build/signoff/cirtri/spec/ (the figures each bench printed as "name = value"), and replaces the part
-of README.md between the results markers. Every figure names its bench, corner and configuration.
+build/signoff/cirtri/spec/ (the figures each bench printed as "name = value"), and
+build/signoff/bdota/report.json (the drawn OTA's own run), and replaces the part of README.md between
+the results markers. Every figure names its bench, corner, configuration and netlist.
 Usage: python3 tools/results.py [--check]   (--check prints the table and writes nothing)
 """
 import json
@@ -16,13 +17,21 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/cirtri"
 CONFIG = "signoff/cirtri.toml"
+OTA_RUN = ROOT / "build/signoff/bdota"
+# what each channel bench simulates (signoff/cirtri.toml: bdota's layout key, parasitics "c")
+CHANNEL = "extracted bdota x4, schematic preamp, bias"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def figures(bench, where):
+    """The figures of one run of the channel: {name: value}."""
+    return figures_of(RUN, bench, where)
+
+
+def figures_of(run, bench, where):
     """The figures of one run: {name: value}; a missing log is an error, not a blank."""
-    log = RUN / "spec" / bench / where / "run.log"
+    log = run / "spec" / bench / where / "run.log"
     if not log.exists():
         raise SystemExit(f"results: no log {log.relative_to(ROOT)}; run `make test` first")
     out = {}
@@ -56,7 +65,7 @@ def main():
             st = "stretch: gates nothing"
         else:
             raise SystemExit(f"results: row {row} is neither in the run's report nor a stretch row")
-        rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", st))
+        rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", CHANNEL, st))
         return vals
 
     per_corner("gain", "gain_db", "dB", "Midband gain at 1 kHz, fc at 10 kHz", "gain", nd=4)
@@ -74,11 +83,11 @@ def main():
         raise SystemExit("results: no thd samples under the run")
     th = [figures("thd", s.name) for s in tsamples]
     rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
-                 "dB", "thd, tt, fixed seeds", status.get("thd_mismatch", "-")))
+                 "dB", "thd, tt, fixed seeds", CHANNEL, status.get("thd_mismatch", "-")))
     rows.append(("Largest Vsb in the THD run, worst sample (project row)", fmt(max(f["vsb_max_v"] for f in th)),
-                 "V", "thd, tt, fixed seeds", status.get("vsb_mismatch", "-")))
+                 "V", "thd, tt, fixed seeds", CHANNEL, status.get("vsb_mismatch", "-")))
     rows.append(("Smallest Vsb in the THD run (pull-ups' headroom), worst sample", fmt(min(f["vsb_min_v"] for f in th)),
-                 "V", "thd, tt, fixed seeds", "recorded"))
+                 "V", "thd, tt, fixed seeds", CHANNEL, "recorded"))
     samples = sorted((RUN / "spec" / "cmrr").glob("tt_sample_*"))
     if not samples:
         raise SystemExit("results: no cmrr samples under the run")
@@ -86,14 +95,14 @@ def main():
     worst = min(cm, key=lambda f: f["cmrr_db"])
     offs = max(abs(f["offset_mv"]) for f in cm)
     rows.append(("CMRR at 50 Hz, worst of the mismatch samples",
-                 f"{fmt(worst['cmrr_db'])} (worst of {len(cm)})", "dB", "cmrr, tt, fixed seeds", status.get("cmrr", "-")))
-    rows.append(("Output offset, untrimmed, largest of the same samples", fmt(offs), "mV", "cmrr, tt, fixed seeds", "recorded"))
+                 f"{fmt(worst['cmrr_db'])} (worst of {len(cm)})", "dB", "cmrr, tt, fixed seeds", CHANNEL, status.get("cmrr", "-")))
+    rows.append(("Output offset, untrimmed, largest of the same samples", fmt(offs), "mV", "cmrr, tt, fixed seeds", CHANNEL, "recorded"))
     rows.append(("Peaking above the 1 kHz gain, worst sample (project row)", fmt(max(f["peak_db"] for f in cm)),
-                 "dB", "cmrr, tt, fixed seeds", status.get("peaking", "-")))
+                 "dB", "cmrr, tt, fixed seeds", CHANNEL, status.get("peaking", "-")))
     rows.append(("Common-mode error from vcm, worst sample (project row)", fmt(max(f["cm_err_mv"] for f in cm)),
-                 "mV", "cmrr, tt, fixed seeds", status.get("cm_mismatch", "-")))
+                 "mV", "cmrr, tt, fixed seeds", CHANNEL, status.get("cm_mismatch", "-")))
     rows.append(("Largest Vsb at rest, worst sample", fmt(max(f["vsb_rest_max_v"] for f in cm)),
-                 "V", "cmrr, tt, fixed seeds", "recorded"))
+                 "V", "cmrr, tt, fixed seeds", CHANNEL, "recorded"))
     per_corner("power", "power_uw", "uW", "Supply power (worst over the span)", "power", corners=["tt"])
     for name, label in [("pm_preamp", "Phase margin, preamplifier loop"),
                         ("pm_preamp_cm", "Phase margin, preamplifier CMFB"),
@@ -105,12 +114,26 @@ def main():
     per_corner("gain", "vcm_v", "V", "vcm (the output common mode, for the ADC)")
     per_corner("gain", "hp_hz", "Hz", "High-pass corner")
 
+    ota = json.loads((OTA_RUN / "report.json").read_text())
+    ofig = ota["figures"]
+    ostat = {i["name"]: i["status"] for i in ota["checks"]["spec"]["items"]}
+    for key in ("bdota.area_um2", "bdota.wiring_fF", "spec.bdota_gm"):
+        if key not in ofig:
+            raise SystemExit(f"results: {key} missing from {OTA_RUN.relative_to(ROOT)}/report.json")
+    gm = {c: figures_of(OTA_RUN, "bdota_gm", c)["gm_us"] for c in CORNERS}
+    rows.append(("bdota's gm at vt_hi, outputs at vcm (its own row)", ", ".join(f"{fmt(gm[c])} ({c})" for c in CORNERS),
+                 "uS", "bdota_gm, all five corners, signoff/bdota.toml", "extracted bdota", ostat.get("bdota_gm", "-")))
+    rows.append(("bdota's layout: area; wiring capacitance", f"{fmt(ofig['bdota.area_um2'], 5)} um^2; {fmt(ofig['bdota.wiring_fF'])} fF",
+                 "", f"signoff/bdota.toml (DRC {ota['checks']['drc']['status']}, LVS {ota['checks']['lvs']['status']})",
+                 "layout", "recorded"))
     commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h %s"],
                             capture_output=True, text=True, check=True).stdout.strip()
     lines = [f"Made by `python3 tools/results.py` from a whole `signoff run {CONFIG}` (verdict: {verdict}) "
-             f"at commit {commit}; transistors, schematic netlists; status is signoff's for the row.", "",
-             "| Figure | Value (corner) | Unit | Bench, corners | Status |", "|---|---|---|---|---|"]
-    lines += [f"| {a} | {b} | {c} | {d} | {e} |" for a, b, c, d, e in rows]
+             f"and `signoff run signoff/bdota.toml` (verdict: {ota['verdict']}) at commit {commit}; "
+             "transistors: the netlist column says which blocks are extracted from layout and which schematic; "
+             "status is signoff's for the row.", "",
+             "| Figure | Value (corner) | Unit | Bench, corners | Netlist | Status |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(r) + " |" for r in rows]
     table = "\n".join(lines)
     if "--check" in sys.argv:
         print(table)
