@@ -66,19 +66,19 @@ DEVICES = [
     # vb) joins two neighbouring rows on a short local riser (doc/notes/bdota-layout-cm-wiring.md).
     # cmo diode stacks (two in series, three stacks); each stack's lower device first, so that the
     # stack's middle node joins two neighbouring pins
-    ("XM32b", "p",  0.42, 12, 1, "m32a", "cmo", "vdd", "vdd", "pc"),
-    ("XM32a", "p",  0.42, 12, 1, "cmo", "cmo", "m32a", "vdd", "pc"),
-    ("XM32d", "p",  0.42, 12, 1, "m32c", "cmo", "vdd", "vdd", "pc"),
-    ("XM32c", "p",  0.42, 12, 1, "cmo", "cmo", "m32c", "vdd", "pc"),
-    ("XM32f", "p",  0.42, 12, 1, "m32e", "cmo", "vdd", "vdd", "pc"),
-    ("XM32e", "p",  0.42, 12, 1, "cmo", "cmo", "m32e", "vdd", "pc"),
+    ("XM32b", "p",  0.42, 9,  1, "m32a", "cmo", "vdd", "vdd", "pc"),
+    ("XM32a", "p",  0.42, 9,  1, "cmo", "cmo", "m32a", "vdd", "pc"),
+    ("XM32d", "p",  0.42, 9,  1, "m32c", "cmo", "vdd", "vdd", "pc"),
+    ("XM32c", "p",  0.42, 9,  1, "cmo", "cmo", "m32c", "vdd", "pc"),
+    ("XM32f", "p",  0.42, 9,  1, "m32e", "cmo", "vdd", "vdd", "pc"),
+    ("XM32e", "p",  0.42, 9,  1, "cmo", "cmo", "m32e", "vdd", "pc"),
     # sense mirror: diode XM28 among its three output units (into cmo); XM34 feeds the vb diode,
     # at the row's end next to the trunk field (its gate, vbn, comes from there)
     ("XM30a", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "m8"),
     ("XM30b", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "m8"),
     ("XM28", "n",   1.5,  20, 1, "n28", "n28", "vss", "vss", "m8"),
     ("XM30c", "n",  1.5,  20, 1, "cmo", "n28", "vss", "vss", "m8"),
-    ("XM34", "n",   1,    4,  1, "vb",  "vbn", "vss", "vss", "m8"),
+    ("XM34", "n",   4,    16, 1, "vb",  "vbn", "vss", "vss", "m8"),
     # CMFB sense, replica and reference triodes with their common-gate devices (lvt, vdd well):
     # replica, reference, then sense, whose gates (outp, outn) face the trunk field
     ("XM22", "pl",  0.5,  16, 1, "s2r", "vcm", "vdd", "vdd", "p3"),
@@ -99,12 +99,12 @@ DEVICES = [
     # diode stacks, as the cmo stacks, right above the core's CMFF gates (XM13, XM14)
     ("XUp",  "p",   16,   2,  2, "bp",  "ib",  "vdd", "vdd", "pv"),
     ("XUn",  "p",   16,   2,  2, "bn",  "ib",  "vdd", "vdd", "pv"),
-    ("XM33b", "p",  0.42, 12, 1, "m33a", "vgf", "vdd", "vdd", "pv"),
-    ("XM33a", "p",  0.42, 12, 1, "vgf", "vgf", "m33a", "vdd", "pv"),
-    ("XM33d", "p",  0.42, 12, 1, "m33c", "vgf", "vdd", "vdd", "pv"),
-    ("XM33c", "p",  0.42, 12, 1, "vgf", "vgf", "m33c", "vdd", "pv"),
-    ("XM33f", "p",  0.42, 12, 1, "m33e", "vgf", "vdd", "vdd", "pv"),
-    ("XM33e", "p",  0.42, 12, 1, "vgf", "vgf", "m33e", "vdd", "pv"),
+    ("XM33b", "p",  0.42, 9,  1, "m33a", "vgf", "vdd", "vdd", "pv"),
+    ("XM33a", "p",  0.42, 9,  1, "vgf", "vgf", "m33a", "vdd", "pv"),
+    ("XM33d", "p",  0.42, 9,  1, "m33c", "vgf", "vdd", "vdd", "pv"),
+    ("XM33c", "p",  0.42, 9,  1, "vgf", "vgf", "m33c", "vdd", "pv"),
+    ("XM33f", "p",  0.42, 9,  1, "m33e", "vgf", "vdd", "vdd", "pv"),
+    ("XM33e", "p",  0.42, 9,  1, "vgf", "vgf", "m33e", "vdd", "pv"),
     # bias PMOS: the ib diode and its mirrors (vbn feed, vbpc diode); the level shifters' pull-ups
     # XUp, XUn stand in row pv, right above the core that their drains (bp, bn) reach
     ("XB1",  "p",   8,    2,  1, "vbn", "ib",  "vdd", "vdd", "p2"),
@@ -112,8 +112,8 @@ DEVICES = [
     ("XB4",  "p",   1,    4,  1, "vbpc", "vbpc", "vdd", "vdd", "p2"),
     # bias NMOS and the output sinks' cascodes, right of the third amplifier (RA_FIRST): the cascode
     # drains (outp, outn) at the row's right end, under the core's XM3/XM4 and next to their trunks
-    ("XB2",  "n",   2,    4,  1, "vbn", "vbn", "vss", "vss", "n5"),
-    ("XB3",  "n",   1,    4,  1, "vbpc", "vbn", "vss", "vss", "n5"),
+    ("XB2",  "n",   8,    16, 1, "vbn", "vbn", "vss", "vss", "n5"),
+    ("XB3",  "n",   4,    16, 1, "vbpc", "vbn", "vss", "vss", "n5"),
     ("XM6",  "n",   20,   4,  2, "outn", "ncm", "t2", "vss", "n5"),
     ("XM5",  "n",   20,   4,  2, "outp", "ncm", "t1", "vss", "n5"),
     # outp and outn sink stacks interleaved unit by unit (matched)
@@ -133,7 +133,7 @@ DEVICES = [
 # Regulation amplifier bdota_ra (drawn three times, flat): local nets get the instance's prefix.
 RA = [
     # name   kind  W    L   nf  d      g      s      b      row ("n" or "p": the instance's rows)
-    ("XA0",  "n",  4,   4,  1, "tl",  "vbn", "vss", "vss", "n"),
+    ("XA0",  "n",  17.5, 16, 1, "tl",  "vbn", "vss", "vss", "n"),
     ("XA1",  "n",  10,  20, 1, "fa",  "ref", "tl",  "vss", "n"),
     ("XA2",  "n",  10,  20, 1, "fb2", "fb",  "tl",  "vss", "n"),
     ("XA9",  "n",  1,   8,  1, "ga",  "ga",  "vss", "vss", "n"),
