@@ -1,11 +1,12 @@
 # Cirtri: the acquisition channel's jobs. Every simulation goes through signoff (see README).
-#   make sim    the main job: every bench of the channel once at typical, one table
+#   make sim    the main job: every bench of the channel once at typical, one table (draws bdota first)
 #   make test   signoff run, whole, on each configuration in signoff/, then the pending list
 #   make gds    layout/bdota.py draws build/gds/bdota.gds (make test draws it first)
 SHELL := /bin/bash
 BENCHES := gain noise tune thd thd08 cmrr power stab startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 empty :=
 space := $(empty) $(empty)
 
@@ -13,11 +14,12 @@ space := $(empty) $(empty)
 tools:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "no klayout.db in PYTHON_EXE=$(PYTHON_EXE) (layout/bdota.py needs it)" >&2; exit 1; }
 
 # the table is printed whether or not every row is met; the exit code is signoff's
-sim: tools
+sim: tools gds
 	@rc=0; signoff sim signoff/cirtri.toml $(BENCHES) --corner tt --samples 0 || rc=$$?; \
-	 echo; echo "Channel at typical (tt, 1.8 V, 27 C), schematic, signoff/cirtri.toml:"; \
+	 echo; echo "Channel at typical (tt, 1.8 V, 27 C), extracted bdota in all four positions, schematic preamp and bias, signoff/cirtri.toml:"; \
 	 cat build/signoff/cirtri.sim.$(subst $(space),+,$(BENCHES))/spec/table.md && exit $$rc
 
 test: tools gds
@@ -36,7 +38,6 @@ plots:
 
 # the drawn OTA: layout/bdota.py writes build/gds/bdota.gds (signoff/bdota.toml checks it);
 # layout-plot draws doc/plots/bdota_layout.png from it (klayout.lay, in the same Python)
-PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: gds layout-plot
 gds:
 	$(PYTHON_EXE) layout/bdota.py
