@@ -120,7 +120,12 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        (ss_hot), noise 5.88 uVrms (ff_hot); netlist comments quoted 84 to 90 deg from a voltage-only
        injection
      - medium
-     - FIX_V2
+     - cmo and vgf diode stacks L 12 to 9, so the triodes' gate drive sits just above vt_hi: the cmo pole
+       rises and the regulation amplifiers' noise reaching the input falls (doc/notes/bdota-triode-overdrive.md);
+       the preamplifier's sense strings' bodies on their followers, so its output CM holds under signal and
+       OTA 1's bodies keep their window (doc/notes/preamp-cm-sense-nonlinearity.md); the drawn OTA's CMFB
+       chain in adjacent rows, which took the extracted n1 loop from 41.8 to 47.1 deg at tt
+       (doc/notes/bdota-layout-cm-wiring.md); stale figures out of the bdota and biquad headers
      - The same rows on the extracted OTA, whole run: RESULT_V2
    * - V3
      - The bias block's vcm loop had no stability shown in place (a dev bench on a sed-made copy with
@@ -139,7 +144,10 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
    * - V5
      - The common-mode error under mismatch: 60.6 mV against the project row's 50 mV after two attempts
      - medium
-     - FIX_V5
+     - Third recorded attempt (doc/notes/bdota-cm-mismatch.md): gain ahead of cmo (k = 2) was tried and
+       dropped (pm_ota_cm 22.3 deg at ff_cold); the cause found was the spread of the three OTAs' CMFB
+       reference currents from small vbn mirrors, which one cmo on n1 cannot serve; fixed with larger
+       vbn mirrors (XB2 W=8 L=16, M34 and XB3 W=4 L=16, the amplifiers' tails at the same L)
      - Project row cm_mismatch (cmrr bench, 30 samples, tt): RESULT_V5
    * - V6
      - thd08 measured 7% above 0.8 Vpp (out_vpp 0.858)

@@ -7,6 +7,7 @@ build/signoff/bdota/report.json (the drawn OTA's own run), and replaces the part
 the results markers. Every figure names its bench, corner, configuration and netlist.
 Usage: python3 tools/results.py [--check]   (--check prints the table and writes nothing)
 """
+import hashlib
 import json
 import pathlib
 import re
@@ -46,8 +47,20 @@ def fmt(v, nd=3):
     return f"{v:.{nd}g}" if abs(v) < 1e4 else f"{v:.0f}"
 
 
+def check_inputs(report, where):
+    """The run must be of the tree as it is: every input signoff hashed must hash the same now, so
+    that the commit the table names is the one that was run."""
+    stale = [path for path, digest in report.get("inputs", {}).items()
+             if not (ROOT / path).is_file() or hashlib.sha256((ROOT / path).read_bytes()).hexdigest() != digest]
+    if not report.get("inputs"):
+        raise SystemExit(f"results: {where} lists no inputs")
+    if stale:
+        raise SystemExit(f"results: {where} was run on other sources than the tree's: {', '.join(sorted(stale))}")
+
+
 def main():
     report = json.loads((RUN / "report.json").read_text())
+    check_inputs(report, "build/signoff/cirtri")
     status = {i["name"]: i["status"] for i in report["checks"]["spec"]["items"]}
     limits = tomllib.loads((ROOT / "signoff/cirtri.limits.toml").read_text())
     stretch = {r["name"] for r in limits["spec"] if r.get("stretch")}
@@ -115,6 +128,7 @@ def main():
     per_corner("gain", "hp_hz", "Hz", "High-pass corner")
 
     ota = json.loads((OTA_RUN / "report.json").read_text())
+    check_inputs(ota, "build/signoff/bdota")
     ofig = ota["figures"]
     ostat = {i["name"]: i["status"] for i in ota["checks"]["spec"]["items"]}
     for key in ("bdota.area_um2", "bdota.wiring_fF", "spec.bdota_gm"):
@@ -128,6 +142,10 @@ def main():
                  "layout", "recorded"))
     commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h %s"],
                             capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    if dirty:
+        commit += " (with uncommitted changes outside the run's inputs)"
     lines = [f"Made by `python3 tools/results.py` from a whole `signoff run {CONFIG}` (verdict: {verdict}) "
              f"and `signoff run signoff/bdota.toml` (verdict: {ota['verdict']}) at commit {commit}; "
              "transistors: the netlist column says which blocks are extracted from layout and which schematic; "
