@@ -14,13 +14,13 @@
 *   DC gain 45.9 to 50.6 dB at tt over the span (dev/bdota small bench).
 *   In the channel (bench/tune.sp, each corner): cutoff 2.18 (ss_hot) to 3.58 kHz (ff_cold) at vt_lo,
 *   11.39 (ss_hot) to 17.77 kHz (ff_cold) at vt_hi.
-*   Loops in place in the biquad (bench/stab.sp, each corner, worst over vt_lo, the 10 kHz setting and
-*   vt_hi): n1 CM loop (OTA 2's CMFB on OTAs 1 to 3) 54.0 (ss_cold) to 55.7 deg (ff_hot), least at vt_hi,
-*   crossing 70 to 91 kHz there; out CM loop (OTA 4) 85.1 to 85.3 deg; regulation loops 56.4 (ff_cold)
-*   to 67.4 deg (ss_hot).
+*   Loops in place in the biquad (bench/stab.sp on the extracted bdota, worst over vt_lo, the 10 kHz setting
+*   and vt_hi; run at tt and ff_cold after note thd-vsb-mismatch, attempt 3): n1 CM loop (OTA 2's CMFB on
+*   OTAs 1 to 3) 53.6 deg tt, 54.0 ff_cold, least at vt_hi; regulation loops 53.7 deg tt, 46.4 ff_cold (the
+*   least: the larger top sources XA5/XA6 load the folds).
 *   Output CM under mismatch (bench/cmrr.sp, 30 fixed-seed samples at tt, in the channel at 10 kHz):
-*   worst CM error 36.8 mV over the outputs, n1 and the preamplifier (notes bdota-cm-mismatch,
-*   bdota-triode-overdrive).
+*   worst CM error 25.6 mV over the outputs, n1 and the preamplifier; untrimmed output offset -20.1 to
+*   36.6 mV (notes bdota-cm-mismatch, thd-vsb-mismatch).
 
 * Regulation amplifier: folded cascode, NMOS input (its inputs sit near vdd), after Fig. 7(b).
 * Holds fb at ref; out falls when fb rises (out drives the gate of a PMOS cascode above fb).
@@ -29,30 +29,37 @@ XA0  tl  vbn  vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=16 ad=5.075 as=5.075 pd=3
 * first cut's L=4 pair left: the fold's mirror noise grows with its current (note bdota-cm-mismatch, attempt 3)
 XA1  fa  ref  tl  vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, 200 um^2 for 1/f noise (design review R3)
 XA2  fb2 fb   tl  vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input, matched to XA1
-XA5  fa  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ top source 0.375 uA (0.25 pair + 0.125 folded), weak inversion: works at Vsd 0.12-0.15 V
-XA6  fb2 vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ top source, matched to XA5
+XA5  fa  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ top source 0.375 uA (0.3 pair + 0.07 folded), weak inversion: works at Vsd 0.12-0.15 V;
+* 216 um^2 (9x the first cut's 12/2): its current mismatch lands whole in the 0.07 uA fold, so it set most of the
+* amplifier offset, which sets M1 against M2 (note thd-vsb-mismatch, attempt 3); L as XB0 so the ratio holds
+XA6  fb2 vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ top source, matched to XA5
 XA7  ga  vbpc fa  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folded cascode, 0.125 uA
 XA8  out vbpc fb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folded cascode, output side
 XA9  ga  ga   vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, long for output resistance (gain)
 XA10 out ga   vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output
-XCc  out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25          $ 1.25 pF: dominant pole, loop UGF (<= 0.8 MHz) well below the fold/mirror poles
+XCc  out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30          $ 1.8 pF: dominant pole, loop UGF well below the fold/mirror poles; 1.25 pF left 54.3 deg
+* at ff_cold (dev/bdota loops, vt 0.15 V; 62.0 before) once XA5/XA6 grew to 36/6 and loaded the folds, 1.8 pF 64.3 deg
 .ends bdota_ra
 
 .subckt bdota inp inn outp outn vtune vcm ib cmo vg ra1 vc1 ra2 vc2 ra3 vc3 vdd vss
 
-* ---- bias: PMOS diode at ib (1.0 uA), mirrors in weak/moderate inversion (PMOS L=2; the NMOS mirrors
-* from vbn L=16, for the match of the CMFB reference between OTAs)
-XB0  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ ib diode, 4 units of 8/2 per 0.25 uA
-XB1  vbn  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.25 uA into the NMOS bias diode
+* ---- bias: PMOS diode at ib (1.0 uA), mirrors in weak/moderate inversion (PMOS L=6, as the regulation
+* amplifiers' top sources XA5/XA6 that set the OTA offset; the NMOS mirrors from vbn L=16, for the match of
+* the CMFB reference between OTAs)
+XB0  ib   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=6 ad=26.68 as=26.68 pd=184.58 ps=184.58 $ ib diode; W/L 15.3, not 16: at L=6 the mirrors' low Vsd
+* gives 4% less current than at L=2, and W=92 restores 0.5 uA in XUp/XUn and 0.27 uA in XB1 within 1.5% (scratch op deck, each corner)
+XB1  vbn  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.25 uA into the NMOS bias diode; L as XB0
 XB2  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS bias diode, 0.25 uA; 128 um^2 (with M34) for the CMFB reference's match between OTAs
 XB3  vbpc vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.125 uA for the folded-cascode gate bias; L as XB2
 XB4  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-W/L diode: vbpc about 0.2 V + Vsg below the cascodes' Vsg
 
 * ---- level shifters (cir/README contract): lvt W=2 L=4 follower, own well, body at source, 0.5 uA
+* (8/12 with the bias block's replica cut their offset share but raised the CM error under mismatch to
+* 59 mV: note thd-vsb-mismatch, attempt 3)
 XLp  vss  inp  bp  bp  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ contract device
 XLn  vss  inn  bn  bn  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ contract device
-XUp  bp   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pull-up 0.5 uA, weak inversion: Vsd >= 0.1 V is enough
-XUn  bn   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pull-up 0.5 uA
+XUp  bp   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ pull-up 0.5 uA, weak inversion: Vsd >= 0.1 V is enough; L as XB0
+XUn  bn   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ pull-up 0.5 uA
 
 * ---- core: triode pair M1/M2, sources at vdd, bodies driven (own wells), gates at vg (CMFB)
 * gm = beta K Vsd: W/L = 0.5 sets the 10 kHz setting near the span's middle (header); L=8 for matching and 1/f.

@@ -25,7 +25,7 @@ Structure
   loop's, the bodies, the regulated drains) get their vertical met3 among their own pins instead: a
   local riser where the tracks to it add least, a trunk pitch from any other riser across the same
   rows. Port labels sit on the trunks and risers (met3, top cell): cmo and vg on theirs.
-- The three 1.25 pF MIM capacitors (one per regulation amplifier) lie over the NMOS rows at the
+- The three 1.8 pF MIM capacitors (one per regulation amplifier) lie over the NMOS rows at the
   bottom left (nothing there uses met3); their bottom plates are vss and reach the vss trunk (the
   leftmost) on a met3 bar; each top plate reaches its amplifier's output trunk on met4.
 
@@ -97,8 +97,8 @@ DEVICES = [
     ("XM31c", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
     # the level shifters' pull-ups (bp, bn: their riser into the core is short), then the vgf
     # diode stacks, as the cmo stacks, right above the core's CMFF gates (XM13, XM14)
-    ("XUp",  "p",   16,   2,  2, "bp",  "ib",  "vdd", "vdd", "pv"),
-    ("XUn",  "p",   16,   2,  2, "bn",  "ib",  "vdd", "vdd", "pv"),
+    ("XUp",  "p",   48,   6,  3, "bp",  "ib",  "vdd", "vdd", "pv"),
+    ("XUn",  "p",   48,   6,  3, "bn",  "ib",  "vdd", "vdd", "pv"),
     ("XM33b", "p",  0.42, 9,  1, "m33a", "vgf", "vdd", "vdd", "pv"),
     ("XM33a", "p",  0.42, 9,  1, "vgf", "vgf", "m33a", "vdd", "pv"),
     ("XM33d", "p",  0.42, 9,  1, "m33c", "vgf", "vdd", "vdd", "pv"),
@@ -107,8 +107,8 @@ DEVICES = [
     ("XM33e", "p",  0.42, 9,  1, "vgf", "vgf", "m33e", "vdd", "pv"),
     # bias PMOS: the ib diode and its mirrors (vbn feed, vbpc diode); the level shifters' pull-ups
     # XUp, XUn stand in row pv, right above the core that their drains (bp, bn) reach
-    ("XB1",  "p",   8,    2,  1, "vbn", "ib",  "vdd", "vdd", "p2"),
-    ("XB0",  "p",   32,   2,  4, "ib",  "ib",  "vdd", "vdd", "p2"),
+    ("XB1",  "p",   24,   6,  2, "vbn", "ib",  "vdd", "vdd", "p2"),
+    ("XB0",  "p",   92,   6,  5, "ib",  "ib",  "vdd", "vdd", "p2"),
     ("XB4",  "p",   1,    4,  1, "vbpc", "vbpc", "vdd", "vdd", "p2"),
     # bias NMOS and the output sinks' cascodes, right of the third amplifier (RA_FIRST): the cascode
     # drains (outp, outn) at the row's right end, under the core's XM3/XM4 and next to their trunks
@@ -138,12 +138,12 @@ RA = [
     ("XA2",  "n",  10,  20, 1, "fb2", "fb",  "tl",  "vss", "n"),
     ("XA9",  "n",  1,   8,  1, "ga",  "ga",  "vss", "vss", "n"),
     ("XA10", "n",  1,   8,  1, "out", "ga",  "vss", "vss", "n"),
-    ("XA5",  "p",  12,  2,  2, "fa",  "vbp", "vdd", "vdd", "p"),
-    ("XA6",  "p",  12,  2,  2, "fb2", "vbp", "vdd", "vdd", "p"),
+    ("XA5",  "p",  36,  6,  2, "fa",  "vbp", "vdd", "vdd", "p"),
+    ("XA6",  "p",  36,  6,  2, "fb2", "vbp", "vdd", "vdd", "p"),
     ("XA7",  "p",  4,   1,  1, "ga",  "vbpc", "fa", "vdd", "p"),
     ("XA8",  "p",  4,   1,  1, "out", "vbpc", "fb2", "vdd", "p"),
 ]
-RA_MIM = (25.0, 25.0)  # XCc: w, l in um (1.25 pF); top plate = out, bottom plate = vss
+RA_MIM = (30.0, 30.0)  # XCc: w, l in um (1.8 pF); top plate = out, bottom plate = vss
 # instance, its port nets (ref fb out vbp; vbpc vbn vdd vss keep their names), its NMOS and PMOS rows
 RA_INST = [
     ("XR1", {"ref": "vtune", "fb": "d1", "out": "ra1", "vbp": "ib"}, "n4", "p2"),
