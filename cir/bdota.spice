@@ -37,8 +37,11 @@ XA7  ga  vbpc fa  vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XA8  out vbpc fb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folded cascode, output side
 XA9  ga  ga   vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, long for output resistance (gain)
 XA10 out ga   vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror output
-XCc  out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30          $ 1.8 pF: dominant pole, loop UGF well below the fold/mirror poles; 1.25 pF left 54.3 deg
-* at ff_cold (dev/bdota loops, vt 0.15 V; 62.0 before) once XA5/XA6 grew to 36/6 and loaded the folds, 1.8 pF 64.3 deg
+XCca out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30          $ 1.8 pF, one of two (3.6 pF): the dominant pole; the loop crosses well below the fold/mirror poles
+XCcb out vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30          $ 1.8 pF, two of two (a 30 x 30 um square is the kit generator's largest)
+* With XA5/XA6 at 36/6 loading the folds, one 1.8 pF square left the regulation loops 46.4 deg at ff_cold
+* on the extracted OTA (stab bench, pm_reg); two give 73.7 deg on the schematic against 59.4 with one
+* (stab bench, ff_cold, --schematic). Note bdota-reg-loop-extracted.
 .ends bdota_ra
 
 .subckt bdota inp inn outp outn vtune vcm ib cmo vg ra1 vc1 ra2 vc2 ra3 vc3 vdd vss

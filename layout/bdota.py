@@ -25,9 +25,10 @@ Structure
   loop's, the bodies, the regulated drains) get their vertical met3 among their own pins instead: a
   local riser where the tracks to it add least, a trunk pitch from any other riser across the same
   rows. Port labels sit on the trunks and risers (met3, top cell): cmo and vg on theirs.
-- The three 1.8 pF MIM capacitors (one per regulation amplifier) lie over the NMOS rows at the
-  bottom left (nothing there uses met3); their bottom plates are vss and reach the vss trunk (the
-  leftmost) on a met3 bar; each top plate reaches its amplifier's output trunk on met4.
+- The three 3.6 pF compensation capacitors (one per regulation amplifier, each two 1.8 pF squares)
+  lie at the bottom left, over the NMOS rows and below them (nothing there uses met3); their bottom
+  plates are vss and reach the vss trunk (the leftmost) on a met3 bar; each top plate reaches its
+  amplifier's output trunk on met4.
 
 To change a size: edit W, L (and nf, fingers) on the device's line in DEVICES or RA below.
 Limits of the drawer: L >= 0.6 um (the gate's pin sits between the source and drain pins), and
@@ -143,7 +144,7 @@ RA = [
     ("XA7",  "p",  4,   1,  1, "ga",  "vbpc", "fa", "vdd", "p"),
     ("XA8",  "p",  4,   1,  1, "out", "vbpc", "fb2", "vdd", "p"),
 ]
-RA_MIM = (30.0, 30.0)  # XCc: w, l in um (1.8 pF); top plate = out, bottom plate = vss
+RA_MIM = (30.0, 30.0)  # XCca and XCcb: w, l in um (1.8 pF each); top plate = out, bottom plate = vss
 # instance, its port nets (ref fb out vbp; vbpc vbn vdd vss keep their names), its NMOS and PMOS rows
 RA_INST = [
     ("XR1", {"ref": "vtune", "fb": "d1", "out": "ra1", "vbp": "ib"}, "n4", "p2"),
@@ -481,21 +482,26 @@ for rname in ROWS:
             via_stack(x2, ty, 2, 3)
             trunk_y.setdefault(n, []).append(ty)
 
-# MIM capacitors over the bottom rows: capm w x l, bottom plate met3 0.2 um larger, top plate met4
-# on a via3 grid; a met3 bar along their bottoms joins the bottom plates to the vss trunk; each top
-# plate goes up on met4 to a level of its own, then right to its output trunk (via3).
+# MIM capacitors: each amplifier's compensation is two capm squares of w x l (XCca, XCcb in the
+# netlist), one over the bottom rows and one 2 um below it, under the block, on one met3 bottom plate
+# 0.2 um larger and under one met4 top plate, each square on a via3 grid; a met3 bar joins the bottom
+# plates to the vss trunk; each top plate goes up on met4 to a level of its own, then right to its
+# output trunk (via3).
 cw, cl = nm(RA_MIM[0]), nm(RA_MIM[1])
+MIM_GAP = 2000                                         # capm to capm: 0.84 um or more
 y_mim = y_bottom + 2000
+y_mim2 = y_mim - cl - MIM_GAP                          # below: the core's risers come down to the first
 for k, (inst, ports, _, _) in enumerate(RA_INST):
     out = ports["out"]
     x0 = 2000 + k * (cw + 2500)
-    box("capm", x0, y_mim, x0 + cw, y_mim + cl)
-    box("met3", x0 - 200, y_mim - 200, x0 + cw + 200, y_mim + cl + 200)
-    box("met4", x0 + 300, y_mim + 300, x0 + cw - 300, y_mim + cl - 300)
-    for i in range((cw - 1700) // 2100 + 1):           # via3 grid, 0.5 um or more inside
-        for j in range((cl - 1700) // 2100 + 1):
-            vx, vy = x0 + 1000 + i * 2100, y_mim + 1000 + j * 2100
-            box("via3", vx, vy, vx + 200, vy + 200)
+    box("met3", x0 - 200, y_mim2 - 200, x0 + cw + 200, y_mim + cl + 200)
+    box("met4", x0 + 300, y_mim2 + 300, x0 + cw - 300, y_mim + cl - 300)
+    for yc in (y_mim, y_mim2):
+        box("capm", x0, yc, x0 + cw, yc + cl)
+        for i in range((cw - 1700) // 2100 + 1):       # via3 grid, 0.5 um or more inside
+            for j in range((cl - 1700) // 2100 + 1):
+                vx, vy = x0 + 1000 + i * 2100, yc + 1000 + j * 2100
+                box("via3", vx, vy, vx + 200, vy + 200)
     # the leftmost capacitor's strap runs highest, so that no strap crosses another
     xs, yh = x0 + cw // 2, y_mim + cl + 2000 + (len(RA_INST) - 1 - k) * 2000
     wire("met4", xs, y_mim + cl - 1000, xs, yh, 1000)
@@ -505,7 +511,7 @@ for k, (inst, ports, _, _) in enumerate(RA_INST):
 box("met3", 1800, y_mim - 200, trunk_x["vss"], y_mim + 1500)
 trunk_y["vss"].append(y_mim + 700)
 # no local riser comes within 1.4 um of a MIM (capm and its plate keep 1.34 um from other met3)
-mim = db.Box(2000 - 1600, y_mim - 1600, 2000 + len(RA_INST) * (cw + 2500) - 900, y_mim + cl + 1600)
+mim = db.Box(2000 - 1600, y_mim2 - 1600, 2000 + len(RA_INST) * (cw + 2500) - 900, y_mim + cl + 1600)
 for n in LOCAL:
     r = db.Box(trunk_x[n] - TRUNK // 2, min(trunk_y[n]) - 500,
                trunk_x[n] + TRUNK // 2, max(trunk_y[n]) + 500)
