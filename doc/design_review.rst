@@ -32,7 +32,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        (doc/notes/vt-span.md)
      - tune bench at every corner, which fails a run where any point's output or preamplifier common
        mode lies over 50 mV from vcm, its passband gain is under 30 dB or its fc is not found:
-       RESULT_R1
+       met at all five corners: fc 2.21 to 3.61 kHz at the low end, 11.5 to 17.9 kHz at the high end; every common mode within 2.1 mV of vcm over the span (whole run)
    * - R2
      - No headroom for the level shifters' pull-ups: a body at vdd - 0.20 V swinging 125 mV leaves the
        pull-up 75 mV
@@ -40,13 +40,13 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - vcm made in the bias block by a replica of the level shifter hung from vdd - 0.25 V, made without
        a poly-resistor drop (cir/bias.spice); the 0.8 Vpp stretch needs the inner-rail mode, not built
      - Rows vsb (thd bench, every corner) and the project rows thd_mismatch and vsb_mismatch (30
-       fixed-seed samples, tt); the thd bench prints vsb_min_v, the pull-ups' least headroom: RESULT_R2
+       fixed-seed samples, tt); the thd bench prints vsb_min_v, the pull-ups' least headroom: row vsb met, 0.377 to 0.383 V (whole run; 0.391 V in the first cut); vsb_min_v at least 0.111 V at the five corners. thd_mismatch met (-43.1 dB worst of 30); vsb_mismatch missed, 0.4073 V worst (3 of 30 samples over), pending after three recorded attempts (doc/notes/thd-vsb-mismatch.md)
    * - R3
      - Each filter OTA's noise share cannot be met at 9 uA and 0.3-1.3 uS
      - high
      - C1 = 20 pF, C2 = 40 pF per side; 12 uA budget per bdota; sinks of 513 um^2 at an overdrive near
        0.3 V; regulation-amplifier inputs of 200 um^2
-     - Row noise at every corner, with the per-block breakdown of bench/noise_groups.py: RESULT_R3
+     - Row noise at every corner, with the per-block breakdown of bench/noise_groups.py: row noise met: 3.94 to 4.91 uVrms, worst ff_hot (whole run; 5.88 in the first cut)
    * - R4
      - Pseudo-resistors collapse at ff_hot: the high-pass corner moves to tens of Hz, their noise and
        mismatch grow
@@ -55,7 +55,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - gain bench prints the high-pass corner at every corner; cmrr samples include their mismatch.
        Their noise is not simulated (ngspice gives the kit's junctions no noise): pending row
        pseudor_noise, hand estimate 0.25 to 0.35 uVrms at ff_hot (doc/notes/preamp-simulation-limits.md):
-       RESULT_R4
+       high-pass corner at most 0.38 Hz (ff_hot) at every corner; CMRR worst of 30 samples 86.3 dB (whole run)
    * - R5
      - The model ignores the MIM corner and the OTA's output conductance
      - medium
@@ -65,7 +65,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - The tuning span ignores the MIM corner
      - high
      - Span chosen with every corner's cap = high/low in the runs; bdota's gm covers the span with margin
-     - Rows tune_low and tune_high at every corner: RESULT_R6
+     - Rows tune_low and tune_high at every corner: tune_low 2.21 to 3.61 kHz, tune_high 11.5 to 17.9 kHz at the five corners (whole run; slow corners with cap high)
    * - R7
      - The CM and regulation loops cannot be opened as planned (three CMFBs on n1; no series element
        once bdota is extracted)
@@ -73,7 +73,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - bdota brings out cmo/vg and ra1..3/vc1..3; preamp_open, biquad_open and bias_open; bench/stab.sp
        probes every break with Middlebrook's combined injection, all loops on n1 opened as one, at
        vt_lo, the 10 kHz setting and vt_hi
-     - Rows pm_preamp, pm_preamp_cm, pm_reg, pm_ota_cm and pm_bias at every corner, RESULT_R7
+     - Rows pm_preamp, pm_preamp_cm, pm_reg, pm_ota_cm and pm_bias at every corner, schematic preamp and bias, extracted bdota in all four positions (whole run): pm_preamp 98.9 to 101.5 deg, pm_preamp_cm 60.9 to 72.5, pm_reg 64.6 to 72.8, pm_ota_cm 51.3 to 53.0, pm_bias 80.3 to 83.0
    * - R8
      - Electrode overload forward-biases the body junctions for the recovery time R Cf
      - medium
@@ -84,29 +84,29 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - low
      - None in this mode: a low-noise mode after the specification is built
      - Stretch row noise_stretch, unmet as expected and listed under noise_stretch in signoff/pending:
-       RESULT_R9
+       4.35 uVrms at tt (whole run)
    * - R10
      - The THD shares did not add up (-55 and -46 dB add to -43.4 dB)
      - medium
      - Biquad share -48 dB, total -44.8 dB
-     - Row thd at every corner, with the preamplifier's own THD printed beside it (thd_pre_db): RESULT_R10
+     - Row thd at every corner, with the preamplifier's own THD printed beside it (thd_pre_db): row thd met: -46.7 dB (ss_cold) to -50.3 dB, preamplifier alone -65.3 (ss_cold) to -92.7 dB (whole run)
    * - S1
      - Three CMFB amplifiers on n1 fight under mismatch and can switch off the damping OTA
      - high
      - OTA 2's cmo alone drives the triode gates of OTAs 1, 2 and 3 (cir/biquad.spice)
      - Project rows peaking (cmrr.peak_db at most 1 dB) and cm_mismatch (cmrr.cm_err_mv at most 50 mV),
-       30 fixed-seed samples at tt: RESULT_S1
+       30 fixed-seed samples at tt: peaking at most 0.015 dB; cm_mismatch 24.6 mV worst (met since the third attempt, V5) (whole run)
    * - S2
      - The start-up row passes if the channel settles in a wrong state
      - high
      - Settled means each common mode within 25 mV and the supply current within 5% of the operating
        point at the same corner and vt, which itself must hold every common mode within 50 mV of vcm
-     - Row startup at every corner (bench/startup.sp): RESULT_S2
+     - Row startup at every corner (bench/startup.sp): met at every corner, 0.09 to 0.14 ms, worst of the three vt points (whole run); see V7 for what it does not judge
    * - S3
      - Stability and power measured at an unstated Vtune
      - medium
      - stab and startup run at vt_lo, the 10 kHz setting and vt_hi; power takes the worst of the span
-     - Rows pm_* and startup at every corner; power at tt: RESULT_S3
+     - Rows pm_* and startup at every corner; power at tt: power 139 uW at tt, worst of the span (whole run); stab and startup rows as in R7 and S2
    * - V1
      - Junctions and wire loads missing: 126 of 149 MOS had no ad/as/pd/ps (about 95 fF missing on each
        preamplifier fold node), and no net carried a wire load
@@ -114,7 +114,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - Every MOS carries its junctions by the kit's rule; the undrawn blocks' nets and the wiring
        between blocks carry estimated wire loads, by one rule (cir/README.md); bdota is drawn and
        simulated extracted
-     - Every row rerun, RESULT_V1
+     - Every row rerun, every row judged again in the whole run; what moved at each step is in doc/notes/parasitics-what-moved.md
    * - V2
      - Three rows passed by less than parasitics take: pm_ota_cm 45.9 deg (ff_cold, vt_hi), vsb 0.391 V
        (ss_hot), noise 5.88 uVrms (ff_hot); netlist comments quoted 84 to 90 deg from a voltage-only
@@ -126,21 +126,23 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        OTA 1's bodies keep their window (doc/notes/preamp-cm-sense-nonlinearity.md); the drawn OTA's CMFB
        chain in adjacent rows, which took the extracted n1 loop from 41.8 to 47.1 deg at tt
        (doc/notes/bdota-layout-cm-wiring.md); stale figures out of the bdota and biquad headers
-     - The same rows on the extracted OTA, whole run: RESULT_V2
+     - The same rows on the extracted OTA, whole run: pm_ota_cm 51.3 deg worst (ss_hot; 45.9 before), vsb 0.383 V worst (ff_hot; 0.391 before), noise 4.91 uVrms worst (ff_hot; 5.88 before); pm_reg, which the extraction and the offset fix thinned to 46.4 deg, is back to 64.6 deg (doc/notes/bdota-reg-loop-extracted.md)
    * - V3
      - The bias block's vcm loop had no stability shown in place (a dev bench on a sed-made copy with
        ideal loads)
      - medium
      - bias_open (cir/bias.spice) probed in place in bench/stab.sp; the sed-made copy, its generator and
        its bench are removed from dev/
-     - Locked row pm_bias at every corner: RESULT_V3
+     - Locked row pm_bias at every corner: met at every corner, 80.3 (ff_cold) to 83.0 deg (whole run)
    * - V4
      - The body window and THD were judged only on the nominal circuit; under mismatch a body at rest
        sat 0.325 V below vdd, so the 0.5 Vpp swing would take it to 0.46 V
      - high
-     - Project rows on thd.thd_db and thd.vsb_max_v over the 30 fixed-seed samples; the CMFB's accuracy
-       (V5) is the lever
-     - Project rows thd_mismatch and vsb_mismatch (thd bench, 30 samples, tt): RESULT_V4
+     - Project rows on thd.thd_db and thd.vsb_max_v over the 30 fixed-seed samples. Three recorded
+       attempts on the spread: the CMFB references' match (V5), then the regulation amplifiers' top
+       sources, which set most of the offset, 9x larger (untrimmed offset 71 to 32 mV); larger level
+       shifters were tried and dropped (doc/notes/thd-vsb-mismatch.md)
+     - Project rows thd_mismatch and vsb_mismatch (thd bench, 30 samples, tt): thd_mismatch met, -43.1 dB worst; vsb_mismatch missed, 0.4073 V worst, 3 of 30 over: pending with its three recorded attempts (doc/notes/thd-vsb-mismatch.md); least pull-up headroom 0.080 V over the samples (whole run)
    * - V5
      - The common-mode error under mismatch: 60.6 mV against the project row's 50 mV after two attempts
      - medium
@@ -148,13 +150,13 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        dropped (pm_ota_cm 22.3 deg at ff_cold); the cause found was the spread of the three OTAs' CMFB
        reference currents from small vbn mirrors, which one cmo on n1 cannot serve; fixed with larger
        vbn mirrors (XB2 W=8 L=16, M34 and XB3 W=4 L=16, the amplifiers' tails at the same L)
-     - Project row cm_mismatch (cmrr bench, 30 samples, tt): RESULT_V5
+     - Project row cm_mismatch (cmrr bench, 30 samples, tt): met: 24.6 mV worst of 30 samples (whole run; 60.6 before)
    * - V6
      - thd08 measured 7% above 0.8 Vpp (out_vpp 0.858)
      - low
      - The THD benches set the amplitude so that the output is 0.5 or 0.8 Vpp within 1%, and fail the
        run otherwise (bench/lib/thd.spice)
-     - thd and thd08 print out_vpp: RESULT_V6
+     - thd and thd08 print out_vpp: out_vpp 0.4998 to 0.4999 at the five corners, 0.7997 for thd08 at tt (whole run)
    * - V7
      - Start-up leaves the preamplifier's summing nodes where the electrodes' ramp put them (0.839 V
        against 0.602 V at ss_cold), unmoved for hours, while the startup row checks only the outputs'
@@ -163,4 +165,4 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - Not fixed here: covered by the next issue ("The channel's real-number model ..., start-up and
        overload into the right state"), which makes the start-up bench judge the summing nodes' state
        or the channel's function wherever start-up leaves them
-     - Open until that issue; the startup row today: RESULT_V7
+     - Open until that issue; the startup row today: 0.09 to 0.14 ms; the summing nodes are not judged yet, listed as startup_state in signoff/pending

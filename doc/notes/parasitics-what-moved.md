@@ -21,9 +21,11 @@ and the CMFB chain split between the top and bottom rows, 127 fF on n28 and 125 
 cascodes' own wells on d1, d2 and d3 and the wiring of the amplifiers' nets.
 
 **3. Margins won on the circuit (notes bdota-triode-overdrive, preamp-cm-sense-nonlinearity,
-bdota-cm-mismatch), then the layout following them.** The whole run on the extracted OTA (`make test`,
-both configurations, the run after commit c3c3b6f's sizes were drawn) against the first cut's whole run
-at 678b889 (schematic, no parasitics): pm_ota_cm 45.9 to 54.4 deg (worst, ss_hot), vsb 0.391 to 0.388 V
-(worst, now ff_hot), noise 5.88 to 5.29 uVrms (ff_hot), THD worst -44.5 to -46.5 dB (ss_cold), power
-150 to 136 uW, pm_reg 59.9 to 49.5 deg (ff_cold: the thinnest margin now), pm_bias 80.3 deg (new row),
-cm_mismatch 60.6 to 36.3 mV (met).
+bdota-cm-mismatch, thd-vsb-mismatch, bdota-reg-loop-extracted), the layout following each change.** The
+whole run on the extracted OTA (`make test`, both configurations, at the commit the README's table
+names) against the first cut's whole run at 678b889 (schematic, no parasitics): pm_ota_cm 45.9 to 51.3
+deg (worst, ss_hot), vsb 0.391 to 0.383 V (worst, now ff_hot), noise 5.88 to 4.91 uVrms (ff_hot), THD
+worst -44.5 to -46.7 dB (ss_cold), power 150 to 139 uW, pm_reg 59.9 to 64.6 deg (ff_cold), pm_bias
+80.3 deg (new row), cm_mismatch 60.6 to 24.6 mV (met), untrimmed offset 71 to 32 mV. On the way the
+regulation loops fell to 46.4 deg on the extracted OTA when the offset fix loaded their folds; two
+compensation squares per amplifier brought them back (bdota-reg-loop-extracted).
