@@ -12,15 +12,13 @@
 *   alone, 20 pF loads (dev/bdota op bench, tt, vt = 0.15 V): supply 10.69 uA (ib diode included);
 *   output CM within 2.05 mV of vcm over the span at all five corners (op bench, each corner);
 *   DC gain 45.9 to 50.6 dB at tt over the span (dev/bdota small bench).
-*   In the channel (bench/tune.sp, each corner): cutoff 2.18 (ss_hot) to 3.58 kHz (ff_cold) at vt_lo,
-*   11.39 (ss_hot) to 17.77 kHz (ff_cold) at vt_hi.
-*   Loops in place in the biquad (bench/stab.sp on the extracted bdota, worst over vt_lo, the 10 kHz setting
-*   and vt_hi; run at tt and ff_cold after note thd-vsb-mismatch, attempt 3): n1 CM loop (OTA 2's CMFB on
-*   OTAs 1 to 3) 53.6 deg tt, 54.0 ff_cold, least at vt_hi; regulation loops 53.7 deg tt, 46.4 ff_cold (the
-*   least: the larger top sources XA5/XA6 load the folds).
-*   Output CM under mismatch (bench/cmrr.sp, 30 fixed-seed samples at tt, in the channel at 10 kHz):
-*   worst CM error 25.6 mV over the outputs, n1 and the preamplifier; untrimmed output offset -20.1 to
-*   36.6 mV (notes bdota-cm-mismatch, thd-vsb-mismatch).
+*   In the channel, extracted in all four positions (whole make test, the run the README's table names):
+*   cutoff 2.21 (ss_hot) to 3.61 kHz (ff_cold) at vt_lo, 11.49 (ss_hot) to 17.85 kHz (ff_cold) at vt_hi
+*   (tune bench); n1 CM loop (OTA 2's CMFB on OTAs 1 to 3) 51.3 (ss_hot) to 53.0 deg (ff_cold), least at
+*   vt_hi; regulation loops 64.6 (ff_cold) to 72.8 deg (stab bench, worst over vt_lo, the 10 kHz setting
+*   and vt_hi); under mismatch (cmrr bench, 30 fixed-seed samples at tt, at 10 kHz) worst CM error
+*   24.6 mV over the outputs, n1 and the preamplifier, untrimmed output offset within 32 mV (notes
+*   bdota-cm-mismatch, thd-vsb-mismatch, bdota-reg-loop-extracted).
 
 * Regulation amplifier: folded cascode, NMOS input (its inputs sit near vdd), after Fig. 7(b).
 * Holds fb at ref; out falls when fb rises (out drives the gate of a PMOS cascode above fb).

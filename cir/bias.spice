@@ -21,8 +21,8 @@
 * Loop: vb up -> B conducts more -> o1 down -> follower lowers vcm -> replica lowers vb. Dominant pole
 * at o1 (Cc to vdd, so vcm follows vdd at high frequency like the bodies it is made for). Its margin is
 * judged in place, with every gate that vcm feeds and the vcm route, by the stab bench (row pm_bias):
-* 82.0 deg at 304 kHz tt, 82.9 ss_hot, 82.7 ss_cold, 81.3 deg at 358 kHz ff_cold, 84.0 ff_hot (stab,
-* worst over vt; vt moves it by less than 0.01 deg).
+* 81.1 deg tt, 82.1 ss_hot, 81.9 ss_cold, 80.3 ff_cold, 83.0 ff_hot (stab bench, worst over vt, whole
+* make test with the extracted bdota; vt moves it by less than 0.01 deg).
 *
 * Currents from vdd: iref 1.0, pair tail 1.0, replica 0.5, follower 0.5 = 3.0 uA (bias_op, tt: 2.99 uA);
 * the five 1.0 uA outputs are drawn through the fed blocks' own PMOS diodes. Start-up from a 10 us supply

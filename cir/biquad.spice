@@ -20,15 +20,13 @@
 * drives the triode gates of OTAs 1, 2 and 3 (vg_1 = vg_2 = vg_3 = cmo_2); cmo_1 and cmo_3 stay on their
 * own internal loads. OTA 4 alone drives out: cmo_4 -> vg_4. Every regulation pair ra_k -> vc_k is joined.
 *
-* Figures in the channel, on this netlist with cir/bdota.spice (schematics with junctions and wire
-* loads), each with its run (signoff sim signoff/cirtri.toml): the 10 kHz setting at vt = 0.154 V tt,
-* 0.205 ss_hot, 0.166 ss_cold, 0.120 ff_cold, 0.148 ff_hot (stab bench's bisection); the four OTAs draw
-* 43.1 uA from vdd at tt at that setting (48.4 uA at vt_hi), four ib diodes included (dev/channel
-* current bench). CM loops in place (stab bench, worst over vt_lo, the 10 kHz setting and vt_hi):
-* n1 54.0 (ss_cold) to 55.7 deg (ff_hot), least at vt_hi where it crosses 70 to 91 kHz; out 85.1 to
-* 85.3 deg. Under mismatch (cmrr bench, 30 fixed-seed samples at tt): CM error at most 36.8 mV at the
-* outputs, n1 or the preamplifier; bodies at most 0.302 V below vdd at rest; peaking at most 0.011 dB
-* (notes bdota-cm-mismatch, biquad-cm-error-mismatch).
+* Figures in the channel, bdota extracted in all four positions (whole make test, the run the README's
+* table names): the 10 kHz setting at vt = 0.152 V tt, 0.202 ss_hot, 0.164 ss_cold, 0.118 ff_cold,
+* 0.146 ff_hot (gain bench's bisection). CM loops in place (stab bench, worst over vt_lo, the 10 kHz
+* setting and vt_hi): n1 51.3 (ss_hot) to 53.0 deg (ff_cold), least at vt_hi; out at least 84.4 deg.
+* Under mismatch (cmrr bench, 30 fixed-seed samples at tt): CM error at most 24.6 mV at the outputs, n1
+* or the preamplifier; bodies at most 0.285 V below vdd at rest; peaking at most 0.015 dB (notes
+* bdota-cm-mismatch, biquad-cm-error-mismatch). The four OTAs' supply current: dev/channel current bench.
 
 * biquad_open brings every loop-break pair out unjoined (design review R7) for the stab bench;
 * biquad is biquad_open with the joins made in its instance line.
