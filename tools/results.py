@@ -43,6 +43,14 @@ def figures_of(run, bench, where):
     return out
 
 
+def sample_figures(bench):
+    """The figures of every fixed-seed mismatch sample of one channel bench; none is an error."""
+    samples = sorted((RUN / "spec" / bench).glob("tt_sample_*"))
+    if not samples:
+        raise SystemExit(f"results: no {bench} samples under the run")
+    return [figures(bench, s.name) for s in samples]
+
+
 def fmt(v, nd=3):
     return f"{v:.{nd}g}" if abs(v) < 1e4 else f"{v:.0f}"
 
@@ -91,20 +99,14 @@ def main():
     per_corner("thd", "out_vpp", "Vpp", "Output of the THD run (0.5 Vpp within 1%)")
     per_corner("thd08", "thd_db", "dB", "THD, 0.8 Vpp out, 1 kHz (stretch)", "thd_stretch", corners=["tt"])
     per_corner("thd08", "out_vpp", "Vpp", "Output of the stretch THD run (0.8 Vpp within 1%)", corners=["tt"])
-    tsamples = sorted((RUN / "spec" / "thd").glob("tt_sample_*"))
-    if not tsamples:
-        raise SystemExit("results: no thd samples under the run")
-    th = [figures("thd", s.name) for s in tsamples]
+    th = sample_figures("thd")
     rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
                  "dB", "thd, tt, fixed seeds", CHANNEL, status.get("thd_mismatch", "-")))
     rows.append(("Largest Vsb in the THD run, worst sample (project row)", fmt(max(f["vsb_max_v"] for f in th)),
                  "V", "thd, tt, fixed seeds", CHANNEL, status.get("vsb_mismatch", "-")))
     rows.append(("Smallest Vsb in the THD run (pull-ups' headroom), worst sample", fmt(min(f["vsb_min_v"] for f in th)),
                  "V", "thd, tt, fixed seeds", CHANNEL, "recorded"))
-    samples = sorted((RUN / "spec" / "cmrr").glob("tt_sample_*"))
-    if not samples:
-        raise SystemExit("results: no cmrr samples under the run")
-    cm = [figures("cmrr", s.name) for s in samples]
+    cm = sample_figures("cmrr")
     worst = min(cm, key=lambda f: f["cmrr_db"])
     offs = max(abs(f["offset_mv"]) for f in cm)
     rows.append(("CMRR at 50 Hz, worst of the mismatch samples",
