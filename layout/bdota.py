@@ -529,7 +529,9 @@ for name, close in (("nwell", 600), ("nsdm", 200), ("psdm", 200), ("lvtn", 200),
     top.shapes(LI[name]).insert(regions[name].merged().sized(close).sized(-close))
 
 os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/bdota.gds")
+opts = db.SaveLayoutOptions()
+opts.gds2_write_timestamps = False     # the same script gives the same bytes: a run's inputs can be checked
+layout.write("build/gds/bdota.gds", opts)
 bb = top.dbbox()
 print(f"build/gds/bdota.gds: {len(devs)} devices, {bb.width():.1f} x {bb.height():.1f} um")
 for rname in ROWS:
