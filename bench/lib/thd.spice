@@ -13,6 +13,8 @@
 * fundamental there; an out_vpp more than 1% from opp prints an ERROR line, which voids the run.
 * vsb_max_v is the largest source-body voltage of any body-driven device (M1, M2, M13, M14 of the four
 * filter OTAs) over the whole final run; vsb_min_v the smallest (design review R2: the pull-ups' headroom).
+* Each harmonic of the output, 2 to 9, is echoed in dBc of the fundamental as a "spectrum:" line (not a
+* figure) for the datasheet's spectrum plot (tools/plots.py).
 .include $ROOT/bench/lib/fc10k.spice
 .include $ROOT/bench/lib/probes.spice
 .control
@@ -95,6 +97,8 @@ while th_k lt 10
   else
     let th_sumo = th_sumo + th_co^2 + th_so^2
     let th_sump = th_sump + th_cp^2 + th_sp^2
+    let th_hk = 10*log10((th_co^2 + th_so^2)/th_h1o^2)
+    echo "spectrum: harmonic $&th_k of the output at $&th_hk dBc"
   end
   let th_k = th_k + 1
 end
