@@ -8,6 +8,10 @@ noise: input-referred noise of the channel, 10 Hz to 10 kHz, cutoff set to 10 kH
 .include $ROOT/bench/lib/fc10k.spice
 .control
 noise v(outp,outn) Vdp dec 40 10 10k 1
+* the input-referred density, for the datasheet's plot (tools/plots.py); no bench reads it
+setplot noise1
+set wr_singlescale
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let vn_uvrms = inoise_total*1e6
 let vno_uvrms = onoise_total*1e6

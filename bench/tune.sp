@@ -3,8 +3,12 @@ tune: -3 dB frequency over the Vtune span, vt_lo to vt_hi in six equal steps
 * below its value at 100 Hz. Every point must leave a working filter (design review R1): a point whose
 * output common mode, or the preamplifier's, lies more than 50 mV from vcm, or whose passband gain is
 * under 30 dB, or whose fc can't be found below 1 MHz, fails the run with an ERROR line.
+* Each point's response (dB against frequency) is appended to tune_response.txt in the run's folder,
+* in the order of the point lines, for the datasheet's plot (tools/plots.py); no bench reads it.
 .include $ROOT/bench/lib/channel.spice
 .control
+set wr_singlescale
+set appendwrite
 let tu_n = 7
 let tu_k = 0
 let tu_vt = 0
@@ -38,6 +42,7 @@ while tu_k lt tu_n
   meas ac tu_fc when tu_gd=tu_ref fall=1
   let tu_f = tu_fc
   let tu_g100 = tu_gd[0]
+  wrdata tune_response.txt tu_gd
   destroy all
   echo "point vt = $&tu_vt V: fc = $&tu_f Hz, passband $&tu_g100 dB, worst CM error so far $&tu_cmmax V"
   if tu_f lt 0

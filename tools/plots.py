@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Draws the channel's main curves from a whole `signoff run signoff/cirtri.toml` (make test):
-the -3 dB frequency against vt = vdd - vtune at each corner (the tune bench's points) and the
-input-referred noise shares of each block at each corner (the noise bench's post script).
-Writes doc/plots/tune.png and doc/plots/noise.png (generated files: rerun after make test).
+the -3 dB frequency against vt = vdd - vtune at each corner (the tune bench's points), the
+input-referred noise shares of each block at each corner (the noise bench's post script), the
+response at each of the tune bench's vt points at typical (its tune_response.txt), the input-referred
+noise density at each corner (the noise bench's noise_density.txt) and the output's harmonics in the
+THD run at each corner (the thd bench's "spectrum:" lines).
+Writes doc/plots/tune.png, noise.png, response.png, noise_density.png and thd_spectrum.png
+(generated files: rerun after make test).
 Usage: python3 tools/plots.py [RUN_DIR]   (default build/signoff/cirtri)
 Needs matplotlib (pip install matplotlib); CI does not run it."""
 import pathlib
@@ -19,6 +23,7 @@ OUT = ROOT / "doc/plots"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 POINT = re.compile(r"^point vt = (\S+) V: fc = (\S+) Hz")
 FIG = re.compile(r"^(vn_\w+_uvrms) = (\S+)$")
+HARM = re.compile(r"^spectrum: harmonic (\d+) of the output at (\S+) dBc")
 
 
 def read(path, pattern):
@@ -28,6 +33,24 @@ def read(path, pattern):
     if not found:
         raise SystemExit(f"plots: nothing to read in {path}")
     return found
+
+
+def table(path):
+    """Rows of numbers of a wrdata file; blocks restart where the first column falls."""
+    if not path.exists():
+        raise SystemExit(f"plots: no {path}; run `make test` first")
+    blocks, last = [], None
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        x, y = (float(v) for v in line.split()[:2])
+        if last is None or x < last:
+            blocks.append([])
+        blocks[-1].append((x, y))
+        last = x
+    if not blocks:
+        raise SystemExit(f"plots: nothing to read in {path}")
+    return blocks
 
 
 def main():
@@ -60,6 +83,48 @@ def main():
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "noise.png")
+
+    pts = read(RUN / "spec/tune/tt/run.log", POINT)
+    curves = table(RUN / "spec/tune/tt/tune_response.txt")
+    if len(curves) != len(pts):
+        raise SystemExit(f"plots: {len(curves)} responses for {len(pts)} tune points at tt")
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for (vt, _), cur in zip(pts, curves):
+        ax.semilogx([p[0] for p in cur], [p[1] for p in cur], lw=1, label=f"vt = {float(vt):.3f} V")
+    ax.set_ylim(0, 45)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("differential gain (dB)")
+    ax.set_title("Cirtri: response over the Vtune span, tt (tune bench)", fontsize=10)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "response.png")
+
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for c in CORNERS:
+        cur = table(RUN / "spec/noise" / c / "noise_density.txt")[0]
+        ax.loglog([p[0] for p in cur], [p[1] * 1e9 for p in cur], lw=1, label=c)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (nV/rtHz)")
+    ax.set_title("Cirtri: input noise density, 10 kHz setting (noise bench)", fontsize=10)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "noise_density.png")
+
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    width = 0.16
+    for i, c in enumerate(CORNERS):
+        harm = [(int(k), float(v)) for k, v in read(RUN / "spec/thd" / c / "run.log", HARM)]
+        ax.bar([k + (i - 2) * width for k, _ in harm], [v + 160 for _, v in harm], width, bottom=-160, label=c)
+    ax.set_xlabel("harmonic of 1 kHz")
+    ax.set_ylabel("dBc")
+    ax.set_ylim(-160, 0)
+    ax.set_title("Cirtri: output harmonics, 0.5 Vpp at 1 kHz (thd bench)", fontsize=10)
+    ax.grid(True, axis="y", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "thd_spectrum.png")
 
 
 if __name__ == "__main__":
