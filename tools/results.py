@@ -31,8 +31,11 @@ def figures(bench, where):
 
 
 def figures_of(run, bench, where):
-    """The figures of one run: {name: value}; a missing log is an error, not a blank."""
+    """The figures of one run: {name: value}; a missing log is an error, not a blank. A deck's run
+    writes run.log; a command bench's (the model bench) writes command.log."""
     log = run / "spec" / bench / where / "run.log"
+    if not log.exists():
+        log = run / "spec" / bench / where / "command.log"
     if not log.exists():
         raise SystemExit(f"results: no log {log.relative_to(ROOT)}; run `make test` first")
     out = {}
@@ -75,7 +78,7 @@ def main():
     verdict = report["verdict"]
     rows = []
 
-    def per_corner(bench, name, unit, label, row=None, nd=3, corners=CORNERS):
+    def per_corner(bench, name, unit, label, row=None, nd=3, corners=CORNERS, netlist=CHANNEL):
         vals = {c: figures(bench, c)[name] for c in corners}
         cells = ", ".join(f"{fmt(vals[c], nd)} ({c})" for c in corners)
         if row is None:
@@ -86,7 +89,7 @@ def main():
             st = "stretch: gates nothing"
         else:
             raise SystemExit(f"results: row {row} is neither in the run's report nor a stretch row")
-        rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", CHANNEL, st))
+        rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", netlist, st))
         return vals
 
     per_corner("gain", "gain_db", "dB", "Midband gain at 1 kHz, fc at 10 kHz", "gain", nd=4)
@@ -126,6 +129,10 @@ def main():
                         ("pm_bias", "Phase margin, bias block's vcm loop")]:
         per_corner("stab", name + "_deg", "deg", label, name)
     per_corner("startup", "settle_ms", "ms", "Start-up from a 10 us supply ramp", "startup")
+    per_corner("overload", "recover_ms", "ms", "Recovery from a 20 mV, 10 ms electrode overload (project row)", "overload")
+    per_corner("overload", "vsb_max_v", "V", "Largest Vsb during the overload (not operation)")
+    per_corner("model", "fc_err_pct", "%", "Model's cutoff against the transistors' (worst of three vt)", "model_fc",
+               netlist="model/cirtri.sv against " + CHANNEL)
     per_corner("gain", "vcm_v", "V", "vcm (the output common mode, for the ADC)")
     per_corner("gain", "hp_hz", "Hz", "High-pass corner")
 
