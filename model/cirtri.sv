@@ -12,7 +12,7 @@
 //
 // Biquad (Tow-Thomas of four identical body-driven OTAs, Cirtri architecture, Filter). Each OTA is
 // the two-port of its differential voltages x (in) and y (out) measured alone on the bench:
-//   input pins  2 i_in  = s cin x + s c12 y,   output pins 2 i_out = (gm + s cgm) f(x) - (go + s cout) y,
+//   input pins  2 i_in  = s cin x + s c12 y,   output pins 2 i_out = gm f(x) + s cgm x - (go + s cout) y,
 // so that I_outp = gm (v(inp) - v(inn))/2 as in the biquad's header, with its third-harmonic term
 //   f(x) = x + a3 x^3,  a3 = sgn(theta) theta^2 K^2 / (4 (1 + theta V0)^2),
 // whose HD3 at a peak input A is a3 A^2/4 = theta^2 (K A)^2 / (16 (1 + theta V0)^2), the form of

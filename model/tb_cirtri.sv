@@ -249,17 +249,21 @@ module tb_cirtri;
   endtask
 
   // ---------------- noise: Welch periodogram at chosen bins, by Goertzel ----------------
-  // of the input-referred noise (src = 1) or of the output (src = 0), input held at zero.
+  // of the input-referred noise (src = 1) or of the output (src = 0), input held at zero, on the mean of
+  // each dec steps (a block mean: the output's noise is band-limited by the biquad, and its density is
+  // divided back by the block mean's |H|^2 = (sin(pi f dec T)/(dec sin(pi f T)))^2); segments of seglen
+  // steps, bin_k[j] in units of 1/(seglen T).
   localparam int NBMAX = 64;
   integer nbin;
   integer bin_k[NBMAX];
   real    pw[NBMAX];
-  task automatic welch(input integer seglen, input integer nseg, input bit src);
-    integer i, j, m;
-    real x, w, sumw2, th, s0, s1[NBMAX], s2[NBMAX], cth[NBMAX];
+  task automatic welch(input integer seglen, input integer nseg, input bit src, input integer dec);
+    integer i, j, m, nd, id;
+    real x, acc, w, sumw2, th, s0, hb, s1[NBMAX], s2[NBMAX], cth[NBMAX];
+    nd = seglen / dec;
     for (j = 0; j < nbin; j++) begin
       pw[j] = 0;
-      th = 2.0 * PI * bin_k[j] / seglen;
+      th = 2.0 * PI * bin_k[j] / nd;
       cth[j] = 2.0 * $cos(th);
     end
     vinp = 0.0;
@@ -267,10 +271,14 @@ module tb_cirtri;
     for (m = 0; m < nseg; m++) begin
       for (j = 0; j < nbin; j++) begin s1[j] = 0; s2[j] = 0; end
       sumw2 = 0;
-      for (i = 0; i < seglen; i++) begin
-        @(dut.stepped);
-        w = 0.5 - 0.5 * $cos(2.0 * PI * i / seglen);
-        x = w * (src ? dut.vn : (voutp - voutn));
+      for (i = 0; i < nd; i++) begin
+        acc = 0;
+        for (id = 0; id < dec; id++) begin
+          @(dut.stepped);
+          acc += src ? dut.vn : (voutp - voutn);
+        end
+        w = 0.5 - 0.5 * $cos(2.0 * PI * i / nd);
+        x = w * acc / dec;
         sumw2 += w * w;
         for (j = 0; j < nbin; j++) begin
           s0 = x + cth[j] * s1[j] - s2[j];
@@ -279,7 +287,12 @@ module tb_cirtri;
         end
       end
       for (j = 0; j < nbin; j++)
-        pw[j] += 2.0 * DT * (s1[j] * s1[j] + s2[j] * s2[j] - cth[j] * s1[j] * s2[j]) / sumw2 / nseg;
+        pw[j] += 2.0 * dec * DT * (s1[j] * s1[j] + s2[j] * s2[j] - cth[j] * s1[j] * s2[j]) / sumw2 / nseg;
+    end
+    for (j = 0; j < nbin; j++) begin
+      th = PI * bin_k[j] / seglen;  // pi f T
+      hb = (dec == 1) ? 1.0 : $sin(th * dec) / (dec * $sin(th));
+      pw[j] = pw[j] / (hb * hb);
     end
   endtask
 
@@ -348,7 +361,7 @@ module tb_cirtri;
     nb[2] = nbin;
     for (j = 90; j <= 120; j += 2) begin bin_k[nbin] = j; nbin++; end   // 9.0 .. 12 kHz
     nb[3] = nbin;
-    welch(10000, 40, 1);
+    welch(10000, 40, 1, 1);
     dut.noise_on = 0;
     lo = 0;
     for (i = 0; i < 4; i++) begin
@@ -408,11 +421,13 @@ module tb_cirtri;
     end
   endtask
 
-  // long record at vt_2: segments of 0.4 s (2.5 Hz bins), nseg of them (+noise_segments=N, default 10)
+  // long record at vt_2: segments of 0.4 s (2.5 Hz bins), nseg of them (+noise_segments=N, default 10),
+  // on block means of 10 steps; each frequency with its two neighbouring bins (12.5 Hz and 9997.5 Hz at
+  // the ends, so that all lie within the .noise table's 10 Hz to 10 kHz)
   task automatic do_noise();
     integer j, nseg, seglen;
     real f, hm;
-    real fs[10] = '{10.0, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 2000.0, 5000.0, 10000.0};
+    real fs[10] = '{12.5, 20.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 2000.0, 5000.0, 9997.5};
     if (!$value$plusargs("noise_segments=%d", nseg)) nseg = 10;
     seglen = 400000;
     set_vt(vts[2]);
@@ -423,7 +438,7 @@ module tb_cirtri;
       bin_k[nbin] = $rtoi(fs[j] * seglen * DT + 0.5);     nbin++;
       bin_k[nbin] = $rtoi(fs[j] * seglen * DT + 0.5) + 1; nbin++;
     end
-    welch(seglen, nseg, 0);
+    welch(seglen, nseg, 0, 10);
     for (j = 0; j < nbin; j++) begin
       f = bin_k[j] / (seglen * DT);
       h_mag(f, hm);

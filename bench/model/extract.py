@@ -18,7 +18,8 @@ DB3 = 3.0  # fc: where the gain falls 3 dB below its value at 1 kHz (bench/lib/f
 def read_table(path, columns, min_rows=2):
     """Rows of `columns` finite numbers from an ngspice wrdata file (or any whitespace table)."""
     try:
-        text = open(path).read()
+        with open(path) as stream:
+            text = stream.read()
     except OSError as error:
         raise ExtractError(f"{path}: cannot read it ({error.strerror})") from None
     rows = []
@@ -305,7 +306,8 @@ def write_params(path, scalars, points, header):
 def read_params(path):
     """{name: value} of a parameter file (comments and blank lines skipped; anything else refused)."""
     try:
-        text = open(path).read()
+        with open(path) as stream:
+            text = stream.read()
     except OSError as error:
         raise ExtractError(f"{path}: cannot read it ({error.strerror})") from None
     values = {}

@@ -195,6 +195,13 @@ def main():
         print(f"mb_fc_err_{k}_pct = {errs[k - 1]:.4f}")
         print(f"mb_ota_hd3_{k}_db = {20 * math.log10(max(hd3[k - 1], 1e-15)):.2f}")
         print(f"mb_fchar_{k}_hz = {fchar[k - 1]:.6g}")
+    # what each part of the OTA's two-port does to the model's fc at vt10 (design review R5)
+    full = dict(scalars, **points[1])
+    base = ex.fc_equations(full)
+    for part, zero in (("cgm", ("cgm",)), ("go", ("go",)), ("pins", ("cin", "cout", "c12"))):
+        shift = ex.fc_equations(dict(full, **{name: 0.0 for name in zero})) / base - 1
+        print(f"mb_fc_without_{part}_pct = {100 * shift:.3f}")
+    print(f"mb_mim_ff_um2 = {mim['mim_c1_f'] / (30 + 0.15) ** 2 * 1e15:.4f}")
     vn = ex.integrate_density(noise_rows)
     vn_fit = ex.integrate_density([(f, math.sqrt(sw + kf / f)) for f, _ in noise_rows])
     print(f"mb_noise_channel_uvrms = {vn * 1e6:.4f}")

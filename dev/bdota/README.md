@@ -9,7 +9,8 @@ pairs with 0 V sources unless it measures a loop.
 |---|---|
 | op | op at vt = 0.15 V, outputs free (DM held by a 1e9 H inductor): supply and branch currents, body and Vsd errors, output CM error; CM gain at 10 Hz; output CM and supply over vt = 0.04..0.24 V |
 | gm | gm (I_outp = gm vd/2, outputs held at vcm) at vt = 0.04..0.30 V |
-| small | gm, go, DC gain gm/go, input and output capacitance at 100 kHz, CM transconductance left by the CMFF, at vt = 0.04, 0.14, 0.24 V |
-| hd3 | transfer curve +-0.25 V and HD2/HD3 of the output current at 0.5 Vpp differential, 1 kHz; largest Vsb; least pull-up Vsd |
 | loops | loop gain, unity-gain frequency and phase margin at each break pair (0 cmo/vg, 1..3 raK/vcK), 20 pF per output |
-| hd3x | experiment: hd3 on exp_nojunction.spice, a copy of an earlier netlist with the drain junctions of the body-driven devices removed (note "bdota: HD3 at 70 C set by forward-biased junctions") |
+| hd3x | experiment: the former hd3 bench (now bench/model/bdota.sp's transfer curve) on exp_nojunction.spice, a copy of an earlier netlist with the drain junctions of the body-driven devices removed (note "bdota: HD3 at 70 C set by forward-biased junctions") |
+
+small.sp and hd3.sp became the model bench's characterisation deck bench/model/bdota.sp (the OTA's
+two-port and its transfer curve, with the bias block instead of the B-source vcm).

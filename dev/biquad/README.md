@@ -11,3 +11,4 @@ Run from the project's root, e.g. `signoff sim dev/biquad/biquad.toml bias_op --
 | bias_startup | 10 us supply ramp with iref present, PMOS diodes on the ib pins; settling of vcm and of the supply current |
 | biquad_ac | bias + biquad, vt bisected to fc = 10 kHz: gain at 1 kHz, fc, peaking, out and n1 CM against vcm, each OTA's bodies and drains, supply current |
 | biquad_cm | loop gains of the n1 and out common-mode loops, broken at the triode gates |
+| thd_cm | the biquad alone at 0.5 Vpp differential out, 1 kHz, ideal drive, vt 0.152 V: harmonics of out and n1 and of the outputs' common mode (the model's THD record, model/README.md) |

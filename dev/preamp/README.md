@@ -10,12 +10,14 @@ bias block holds (cir README, "vcm"), so vcm follows the corner (0.90 tt, 0.70 s
 |---|---|
 | corner.sp | one run a corner: op (current, output CM against vcm, headroom), closed-loop gain at 1 kHz, -3 dB corners, OTA open-loop gain, differential and CMFB loop gains (voltage injection at sp/gp, sn/gn and cmo/cmg as the stab bench will; the CMFB loop also by Middlebrook's combined injection) |
 | op.sp | operating point with device gm, Cgg, currents (`--schematic`) |
-| gain.sp, stab.sp | the closed-loop and loop-gain parts of corner.sp on their own |
+| stab.sp | the loop-gain part of corner.sp on its own |
 | noise.sp | .noise 10 Hz-10 kHz, source the differential electrode voltage; noise_post.py groups the integrated contributions (OTA devices, pseudo-resistors, electrodes) |
 | thd.sp | 1 kHz, 0.5 Vpp differential out, from the op; thd_post.py reads the fourier THD |
 | cmrr.sp | CMRR at 50 Hz, output offset and CM error; run with `--samples 5` |
 | prchar.sp | one pseudo-resistor pair's resistance at zero bias (gmin 1e-18) |
-| capmm.sp | check that two equal MIM instances get separate mismatch draws |
+
+gain.sp (closed-loop gain and corners) and capmm.sp (one MIM instance's capacitance) became the model
+bench's characterisation decks bench/model/preamp.sp and bench/model/mim.sp.
 
 stab.sp and corner.sp `.include $ROOT/cir/preamp.spice` because they instantiate preamp_open,
 which is not a listed cell: signoff writes a cell's file into cells.spice only when the deck names
