@@ -1,6 +1,6 @@
 # The model's THD: against output amplitude and against frequency
 
-Made by `python3 tools/model_records.py build/signoff/cirtri.sim.model/spec/model/tt thd` on commit b1de7cc Model of the channel (model/cirtri.sv), its self-checking Icarus bench and the model bench: bench/model decks for the channel and the blocks alone (moved from dev/), parameters from the blocks, command bench model in signoff/cirtri.toml (with uncommitted changes), in 8 s of Icarus. Parameters: build/signoff/cirtri.sim.model/spec/model/tt/cirtri_params.txt, whose header reads:
+Made by `python3 tools/model_records.py build/signoff/cirtri.sim.model/spec/model/tt thd` on commit 281a065 Pending: model_fc met at every corner (0.054 to 0.256%), the model and its bench built, F2 caught by model_fc (signoff run --only faults: 28.3 to 29.1%) (with uncommitted changes), in 6 s of Icarus. Parameters: build/signoff/cirtri.sim.model/spec/model/tt/cirtri_params.txt, whose header reads:
 
 > Cirtri model parameters, corner tt (1.8 V, 27 C), made by the model bench
 > (bench/model/model_bench.py) from block simulations: bdota extracted, preamp and bias schematic.
