@@ -97,7 +97,8 @@ extracted bdota in all four positions of the channel; the clean run of `signoff 
 | ff_hot | -0.164% | -0.179% | -0.217% | 0.217 |
 
 Of these, the discretisation's own share is -0.003% to -0.07% (above). What each part of the OTA's
-two-port does at vt10 (the same runs' mb_fc_without_*_pct, the equations with that part left out):
+two-port does at vt10 (mb_fc_without_*_pct of `signoff sim signoff/cirtri.toml model --corner C
+--samples 0` at each corner, which repeats the fc figures above; the equations with that part left out):
 the transfer capacitance cgm, -2.3 (ss_cold) to -3.2% (ff_hot); go, +0.88 to +0.98%; the pin
 capacitances, +0.49 to +0.66%. The MIM units read 2.00 (tt), 2.24 (ss) and 1.77 fF/um^2 (ff)
 (mb_mim_ff_um2): the corner the bench measures (design review R5). With fault F2 (the damping
