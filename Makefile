@@ -3,7 +3,7 @@
 #   make test   signoff run, whole, on each configuration in signoff/, then the pending list
 #   make gds    layout/bdota.py draws build/gds/bdota.gds (make test draws it first)
 SHELL := /bin/bash
-BENCHES := gain noise tune thd thd08 cmrr power stab startup
+BENCHES := gain noise tune thd thd08 cmrr power stab startup overload
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3

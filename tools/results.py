@@ -126,6 +126,11 @@ def main():
                         ("pm_bias", "Phase margin, bias block's vcm loop")]:
         per_corner("stab", name + "_deg", "deg", label, name)
     per_corner("startup", "settle_ms", "ms", "Start-up from a 10 us supply ramp", "startup")
+    per_corner("startup", "gain_startup_db", "dB", "1 kHz gain after start-up (summing nodes where start-up leaves them)", nd=4)
+    per_corner("startup", "sum_cm_mv", "mV", "Summing nodes' common mode after start-up, from the operating point")
+    per_corner("overload", "recover_ms", "ms", "Recovery from a 20 mV, 10 ms electrode pulse (project row)", "overload")
+    per_corner("overload", "out_slow_mv", "mV", "Slow excursion of the output after the overload pulse")
+    per_corner("overload", "vsb_max_v", "V", "Largest Vsb during the overload pulse and its recovery")
     per_corner("gain", "vcm_v", "V", "vcm (the output common mode, for the ADC)")
     per_corner("gain", "hp_hz", "Hz", "High-pass corner")
 
