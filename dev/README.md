@@ -10,4 +10,4 @@ configurations in signoff/; nothing here gates it.
 | dev/preamp | the preamplifier | README.md there lists each bench and its figures |
 | dev/bdota | the body-driven OTA | README.md there |
 | dev/biquad | the bias block and the biquad | README.md there |
-| dev/channel | the channel from its blocks | current.sp: each block's supply current (doc/notes/budgets-first-cut.md); cmswing.sp: common modes and bodies under the THD drive (doc/notes/preamp-cm-sense-nonlinearity.md) |
+| dev/channel | the channel from its blocks | current.sp: each block's supply current (doc/notes/budgets-first-cut.md); cmswing.sp: common modes and bodies under the THD drive (doc/notes/preamp-cm-sense-nonlinearity.md); ststate.sp: where start-up leaves the preamplifier's summing nodes and the channel's common modes and 1 kHz gain from there, `--at secm=V` for the electrodes' common mode (doc/notes/startup-summing-nodes.md) |
