@@ -5,7 +5,7 @@
 #   make gds    layout/bdota.py draws build/gds/bdota.gds (make test draws it first)
 #   make model-records   records of the model too long for CI (doc/records/)
 SHELL := /bin/bash
-BENCHES := gain noise tune thd thd08 cmrr power stab startup
+BENCHES := gain noise tune thd thd08 cmrr power stab startup overload model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
