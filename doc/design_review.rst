@@ -59,8 +59,14 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
    * - R5
      - The model ignores the MIM corner and the OTA's output conductance
      - medium
-     - The model bench measures C1, C2, bdota's go and pin capacitances at the run's corner
-     - Not built yet: cirtri:spec:model_fc and cirtri_model stand in signoff/pending (the next issue)
+     - The model bench (bench/model/model_bench.py) measures one C1 and one C2 unit, the preamplifier
+       alone and bdota's whole two-port (gm, go, pin and transfer capacitances) at the run's corner and at
+       vt_lo, the 10 kHz setting and vt_hi, taken at the model's own fc there (note
+       model-two-port-frequency); the transfer capacitance moves fc 2.3 to 3.2%, go 0.9 to 1.0%, the pins
+       0.5 to 0.7% (model bench, each corner). Fault F2 (the damping OTA's input on vcm) moves fc 28 to 29%
+       against the model
+     - Row model_fc at every corner (model bench): 0.053 to 0.256% against 5%, worst of the three vt
+       (whole run); F2 caught by model_fc (faults check of the whole run)
    * - R6
      - The tuning span ignores the MIM corner
      - high
@@ -77,8 +83,14 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
    * - R8
      - Electrode overload forward-biases the body junctions for the recovery time R Cf
      - medium
-     - The overload bench (20 mV, 10 ms electrode pulse) with recover_ms and vsb_max_v
-     - Not built yet: overload_bench stands in signoff/pending (the next issue)
+     - The overload bench (bench/overload.sp: 20 mV, 10 ms differential electrode pulse from the settled
+       10 kHz setting, 300 ms after it) and the project row overload (recover_ms at most 10 ms). The
+       recovery is not R Cf: in 10 ms the pseudo-resistors pass little charge; the strings' inner nodes
+       give theirs back afterwards as a slow excursion of the output (out_slow_mv, held to the same 50 mV).
+       No clamp: the bench shows no lasting harm, though the bodies reach 0.58 to 0.73 V below their
+       sources during the pulse (note startup-summing-nodes)
+     - Row overload at every corner: recover_ms 0.075 to 0.123 ms; out_slow_mv 6.0 to 40.3 mV (ff_hot,
+       the thinnest margin); vsb_max_v 0.584 to 0.730 V, recorded (whole run)
    * - R9
      - The 4 uVrms noise stretch does not fit 160 uW
      - low
@@ -101,7 +113,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - high
      - Settled means each common mode within 25 mV and the supply current within 5% of the operating
        point at the same corner and vt, which itself must hold every common mode within 50 mV of vcm
-     - Row startup at every corner (bench/startup.sp): met at every corner, 0.09 to 0.14 ms, worst of the three vt points (whole run); see V7 for what it does not judge
+     - Row startup at every corner (bench/startup.sp): met at every corner, 0.092 to 0.143 ms, worst of the three vt points (whole run); see V7 for the summing nodes
    * - S3
      - Stability and power measured at an unstated Vtune
      - medium
@@ -162,7 +174,14 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        against 0.602 V at ss_cold), unmoved for hours, while the startup row checks only the outputs'
        common modes and the supply current
      - high
-     - Not fixed here: covered by the next issue ("The channel's real-number model ..., start-up and
-       overload into the right state"), which makes the start-up bench judge the summing nodes' state
-       or the channel's function wherever start-up leaves them
-     - Open until that issue; the startup row today: 0.09 to 0.14 ms; the summing nodes are not judged yet, listed as startup_state in signoff/pending
+     - The start-up bench shows the channel working where start-up leaves the summing nodes: at the
+       10 kHz setting the 1 kHz gain after start-up (a tone from 9 ms, read over 10 to 12 ms) must lie
+       within the gain row, beside the common-mode and supply checks; the summing nodes' common mode is
+       recorded (sum_cm_mv). A power-up fast settle (switches across the pseudo-resistors, timed by a
+       charging MIM) was built, met start-up in 2.8 to 4.3 ms, and was removed: its switches leak next to
+       vdd in overload at the fast corners and broke the overload row (note startup-summing-nodes).
+       Thin: at ss_cold the preamplifier's output common mode ends 21.2 mV from the operating point
+       against 25, and electrodes whose common mode ends 10 mV above vdd/2 at power-up break it; a wider
+       input common-mode range in the preamplifier would serve, not made here
+     - Row startup at every corner: 0.092 to 0.143 ms; gain after start-up 39.749 to 40.000 dB;
+       summing nodes' common mode -206.9 to +229.8 mV from the operating point (whole run)

@@ -95,7 +95,10 @@ def main():
                         ("pm_bias", "Phase margin, bias block's vcm loop")]:
         corner_row(label + ", worst of vt_lo, 10 kHz, vt_hi", "stab", name + "_deg", "deg", name)
     corner_row("Start-up from a 10 us supply ramp", "startup", "settle_ms", "ms", "startup")
-    corner_row("Recovery from a 20 mV, 10 ms electrode overload", "overload", "recover_ms", "ms", "overload")
+    corner_row("1 kHz gain after start-up, summing nodes where start-up leaves them", "startup", "gain_startup_db", "dB", nd=4)
+    corner_row("Summing nodes' common mode after start-up, from the operating point", "startup", "sum_cm_mv", "mV")
+    corner_row("Recovery from a 20 mV, 10 ms electrode overload (project row)", "overload", "recover_ms", "ms", "overload")
+    corner_row("Slow excursion of the output after the overload (within 300 ms)", "overload", "out_slow_mv", "mV")
     corner_row("Largest source-body voltage during the overload (not operation)", "overload", "vsb_max_v", "V")
     corner_row("Model's cutoff against the transistors' (worst of three vt)", "model", "fc_err_pct", "%", "model_fc",
                source=MODEL)

@@ -6,7 +6,11 @@ for wearable ECG, EEG and neural-spike chips. Electrodes go in; a capacitive-fee
 Vtune pin, limits the band; a fully differential signal comes out to the ADC. It is hand-written SPICE;
 its core, the body-driven OTA, is drawn by a klayout.db script, and every channel bench simulates that
 OTA as extracted from its layout in all four positions. It is judged by the project's sign-off tool
-over five corners and a fixed-seed mismatch run.
+over five corners and a fixed-seed mismatch run. The digital team's view is a real-number
+SystemVerilog model (model/), whose parameters come from block simulations that the same run makes.
+
+**Datasheet: [doc/datasheet.md](doc/datasheet.md)** (pins, operating conditions, every figure with its
+source, corner and run, area, what was not simulated, plots).
 
 ```
         bench: 10k each          preamp (x1)                        biquad (4 x bdota)
@@ -80,7 +84,7 @@ the table above.
 | LVS | bdota matches cir/bdota.spice (netgen, through signoff) |
 | extraction | bdota, capacitance only (Magic) |
 | extracted simulation | every channel bench runs the extracted bdota in all four biquad positions (signoff/cirtri.toml), and bdota's own gm row (signoff/bdota.toml) |
-| model | not built yet (model_fc pending) |
+| model | model/cirtri.sv, a real-number model at a 1 us step, its parameters from the blocks alone at the run's corner (model bench, bench/model/); row model_fc at every corner; self-checking Icarus bench and the extraction's tests in `make test`; its THD is not the channel's (model/README.md, Distortion) |
 
 Rows not met stand in [signoff/pending](signoff/pending) with their best figure; rows, cells and faults
 not built yet are listed there too: the model and its row model_fc, the overload bench, the start-up

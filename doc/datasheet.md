@@ -65,6 +65,7 @@ The channel is the subcircuit `cirtri` (cir/cirtri.spice): `cirtri elp eln outp 
 | Vtune | vt = vdd - vtune within 0.04 to 0.24 V; the cutoff for 10 kHz is set per chip (table below) |
 | corners simulated | tt 1.80 V 27 C; ss_hot 1.62 V 70 C; ss_cold 1.62 V 0 C; ff_cold 1.98 V 0 C; ff_hot 1.98 V 70 C; the slow and fast corners with the kit's high and low resistor and capacitor corners |
 | start | transients start from the settled operating point, as the specification asks; the start-up and overload figures below say what happens from power-up and after an electrode overload |
+| electrodes' common mode at power-up | vdd/2 (as the benches drive it). The preamplifier's summing nodes keep, for hours, the level that the electrodes' common mode couples onto them at power-up; at ss_cold an electrode common mode that ends 10 mV above vdd/2 leaves the preamplifier's output common mode 25.3 mV from its operating point, and 100 mV above stops the preamplifier (gain 25 dB) (dev/channel ststate bench, ss_cold; doc/notes/startup-summing-nodes.md). Hold the electrodes' common mode at vdd/2 through power-up |
 
 ## Figures
 
