@@ -12,3 +12,7 @@ Run from the project's root, e.g. `signoff sim dev/biquad/biquad.toml bias_op --
 | biquad_ac | bias + biquad, vt bisected to fc = 10 kHz: gain at 1 kHz, fc, peaking, out and n1 CM against vcm, each OTA's bodies and drains, supply current |
 | biquad_cm | loop gains of the n1 and out common-mode loops, broken at the triode gates |
 | thd_cm | the biquad alone at 0.5 Vpp differential out, 1 kHz, ideal drive, vt 0.152 V: harmonics of out and n1 and of the outputs' common mode (the model's THD record, model/README.md) |
+| thd_exp | the biquad of cir/biquad.spice wired at the top level (dev/biquad/thd_exp.spice) as thd_cm, also the CM of n1 and of the triode gates at 2f (note model-thd-gap) |
+| thd_exp_clean | thd_exp with every OTA's inputs fed only their net's differential voltage, common mode at vcm |
+| thd_exp_hold | thd_exp with the triode gates held at their operating point (CM loops at DC only) |
+| ota_cm | one bdota alone at DC, vt 0.152 V: the output CM its CMFB settles at against the outputs' difference (kq), gm against the inputs' CM (kc) |
