@@ -17,18 +17,28 @@
 //   f(x) = x + a3 x^3,  a3 = sgn(theta) theta^2 K^2 / (4 (1 + theta V0)^2),
 // whose HD3 at a peak input A is a3 A^2/4 = theta^2 (K A)^2 / (16 (1 + theta V0)^2), the form of
 // Zhang and El-Masry, Section II, eq. 6 (theta < 0 stands for a curve that compresses; see README).
+// Common-mode term (note model-thd-gap): each OTA's CMFB, seen alone with its outputs held, balances a
+// differential output y at an output common mode kq y^2 above vcm, and its transconductance moves with
+// its inputs' common mode xc as gm (1 + kc xc). In the biquad OTA 2's CMFB holds n1 and OTA 4's holds
+// out (quasi-static: the CM loops are fast against 2f), so
+//   e1 = kq v1^2 (n1's common mode, against vcm),   eo = kq vo^2 (out's),
+// and the OTAs whose inputs are n1 (2 and 4) or out (3) carry gm f(x) (1 + kc e); OTA 1's inputs come
+// from the preamplifier, whose common mode is not modelled (xc = 0). For a sine on a net this is a cubic
+// kc kq x^3 more: an HD3 of kc kq A^2/4 that, unlike a3's, OTA 1 does not cancel below fc.
 // With v1 = n1p - n1n and vo = outp - outn, the node equations (each side's current, doubled) are
-//   C1e dv1/dt = gm f(vpa) - gm f(v1) - gm f(vo) - 3 go v1 + cgm d(vpa - v1 - vo)/dt + c12 d(v1 - vo)/dt
-//   C2e dvo/dt = gm f(v1) - go vo + (cgm + c12) dv1/dt
+//   C1e dv1/dt = gm f(vpa) - gm f(v1) (1 + kc e1) - gm f(vo) (1 + kc eo) - 3 go v1
+//                + cgm d(vpa - v1 - vo)/dt + c12 d(v1 - vo)/dt
+//   C2e dvo/dt = gm f(v1) (1 + kc e1) - go vo + (cgm + c12) dv1/dt
+//   voutp, voutn = vcm + eo +- vo/2
 //   C1e = n_c1 c1_unit + cw_n1 + 3 cout + 2 cin   (C1, its wire, outputs of OTAs 1-3, inputs of 2 and 4)
 //   C2e = n_c2 c2_unit + c_adc + cw_out + cout + cin   (C2, the ADC's 2 pF, its wire, OTA 4 out, OTA 3 in)
-// gm, cgm, go, cin, cout, c12, theta, K and V0 are given at three vt points (vt_1 = vt_lo, vt_2 = the
+// gm, cgm, go, cin, cout, c12, theta, K, V0, kq and kc are given at three vt points (vt_1 = vt_lo, vt_2 = the
 // 10 kHz setting, vt_3 = vt_hi) and taken between them on the quadratic through the three, so the model
 // is exact at those points; vt = vdd - vtune.
 //
 // Discretisation at the step T: the preamplifier's two sections by the bilinear transform, the biquad's
-// linear part by the trapezoidal rule (the same transform), the cubic term explicit (at the step's
-// start). The transform warps a frequency f by (pi f T)^2/3: 3.3e-4 at 10 kHz with T = 1 us.
+// linear part by the trapezoidal rule (the same transform), the cubic and common-mode terms explicit
+// (at the step's start). The transform warps a frequency f by (pi f T)^2/3: 3.3e-4 at 10 kHz with T = 1 us.
 `timescale 1ns/1ps
 
 module cirtri_model #(
@@ -39,20 +49,20 @@ module cirtri_model #(
   input  real vinp,   // electrode voltages, V
   input  real vinn,
   input  real vtune,  // the tuning pin, V; vt = vdd - vtune
-  output real voutp,  // outputs to the ADC, V (vcm + vo/2, vcm - vo/2)
+  output real voutp,  // outputs to the ADC, V (vcm + eo + vo/2, vcm + eo - vo/2)
   output real voutn
 );
   localparam real PI = 3.14159265358979323846;
 
   // ---- parameters (model/README.md): three vt points, then the corner's scalars ----
   real vt_p[1:3], gm_p[1:3], cgm_p[1:3], go_p[1:3], cin_p[1:3], cout_p[1:3], c12_p[1:3];
-  real theta_p[1:3], k_p[1:3], v0_p[1:3];
+  real theta_p[1:3], k_p[1:3], v0_p[1:3], kq_p[1:3], kc_p[1:3];
   real vdd, vcm, a0, fhp, flp, c1_unit, n_c1, c2_unit, n_c2, c_adc, cw_n1, cw_out, sw, kf;
   bit  loaded = 0;
   bit  noise_on = NOISE;                    // the tb may switch the noise off and on
 
   // ---- at the present vt ----
-  real vt, gm, cgm, go, cin, cout, c12, theta, k_b, v0, a3, c1e, c2e;
+  real vt, gm, cgm, go, cin, cout, c12, theta, k_b, v0, a3, kq, kc, c1e, c2e;
   real vt_last = -1.0;
   bit  vt_warned = 0;
 
@@ -67,8 +77,8 @@ module cirtri_model #(
   // ======================= parameter file =======================
   // Every name below must appear exactly once (the three-point ones as NAME_1, NAME_2, NAME_3);
   // anything else in the file, a repeated name or a value that is not a number is an error.
-  localparam int N3 = 10, N1 = 14;
-  string names3[N3] = '{"vt", "gm", "cgm", "go", "cin", "cout", "c12", "theta", "k", "v0"};
+  localparam int N3 = 12, N1 = 14;
+  string names3[N3] = '{"vt", "gm", "cgm", "go", "cin", "cout", "c12", "theta", "k", "v0", "kq", "kc"};
   string names1[N1] = '{"vdd", "vcm", "a0", "fhp", "flp", "c1_unit", "n_c1", "c2_unit", "n_c2",
                         "c_adc", "cw_n1", "cw_out", "sw", "kf"};
   real tab3[3 * N3], tab1[N1];
@@ -130,6 +140,8 @@ module cirtri_model #(
       theta_p[j] = tab3[21 + j - 1];
       k_p[j]     = tab3[24 + j - 1];
       v0_p[j]    = tab3[27 + j - 1];
+      kq_p[j]    = tab3[30 + j - 1];
+      kc_p[j]    = tab3[33 + j - 1];
     end
     if (!(vt_p[1] < vt_p[2] && vt_p[2] < vt_p[3]))
       $fatal(1, "cirtri_model: %s: vt_1 < vt_2 < vt_3 must hold", path);
@@ -172,6 +184,8 @@ module cirtri_model #(
     k_b   = quad3(k_p[1], k_p[2], k_p[3], vt);
     v0    = quad3(v0_p[1], v0_p[2], v0_p[3], vt);
     a3    = (theta < 0 ? -1.0 : 1.0) * theta * theta * k_b * k_b / (4.0 * (1.0 + theta * v0) ** 2);
+    kq    = quad3(kq_p[1], kq_p[2], kq_p[3], vt);
+    kc    = quad3(kc_p[1], kc_p[2], kc_p[3], vt);
     c1e   = n_c1 * c1_unit + cw_n1 + 3.0 * cout + 2.0 * cin;
     c2e   = n_c2 * c2_unit + c_adc + cw_out + cout + cin;
     // M dx/dt = A x + B u + E du/dt + N, x = (v1, vo), u = vpa
@@ -297,8 +311,14 @@ module cirtri_model #(
   endfunction
 
   // ======================= the step =======================
+  // The nonlinear part of an OTA's output current per gm, for input x on a net of common mode e:
+  // f(x) (1 + kc e) - x.
+  function automatic real nl(input real x, input real e);
+    nl = a3 * x ** 3 + kc * e * (x + a3 * x ** 3);
+  endfunction
+
   task automatic step();
-    real vd, hp_new, pa_new, f1, f2, r1, r2, n1, n2, v1_new, vo_new, wh2, wl2;
+    real vd, hp_new, pa_new, f1, f2, r1, r2, n1, n2, v1_new, vo_new, wh2, wl2, e1, eo;
     if (vdd - vtune != vt_last) at_vt(vdd - vtune);
     vn = noise_on ? noise_sample() : 0.0;
     vd = (vinp - vinn) + vn;
@@ -307,9 +327,11 @@ module cirtri_model #(
     wl2 = 2.0 * PI * flp;
     hp_new = ((2.0 / DT - wh2) * hp + a0 * (2.0 / DT) * (vd - vd_prev)) / (2.0 / DT + wh2);
     pa_new = ((2.0 / DT - wl2) * pa + wl2 * (hp_new + hp)) / (2.0 / DT + wl2);
-    // biquad: the cubic terms at the step's start (explicit), the linear part trapezoidal
-    n1 = gm * a3 * (pa ** 3 - v1 ** 3 - vo ** 3);
-    n2 = gm * a3 * (v1 ** 3);
+    // biquad: the cubic and common-mode terms at the step's start (explicit), the linear part trapezoidal
+    e1 = kq * v1 * v1;
+    eo = kq * vo * vo;
+    n1 = gm * (a3 * pa ** 3 - nl(v1, e1) - nl(vo, eo));
+    n2 = gm * nl(v1, e1);
     f1 = (m11 / DT + a11 / 2.0) * v1 + (m12 / DT + a12 / 2.0) * vo
        + gm * (pa_new + pa) / 2.0 + cgm * (pa_new - pa) / DT + n1;
     f2 = (m21 / DT + a21 / 2.0) * v1 + (m22 / DT + a22 / 2.0) * vo + n2;
@@ -320,8 +342,8 @@ module cirtri_model #(
     pa = pa_new;
     v1 = v1_new;
     vo = vo_new;
-    voutp = vcm + vo / 2.0;
-    voutn = vcm - vo / 2.0;
+    voutp = vcm + kq * vo * vo + vo / 2.0;
+    voutn = vcm + kq * vo * vo - vo / 2.0;
   endtask
 
   initial begin

@@ -10,13 +10,14 @@
 //   - fc: the model's -3 dB frequency (3 dB below its 1 kHz gain), found by sines, against that of the
 //     continuous equations, within 0.1% (the discretisation's own error);
 //   - HD3: the third harmonic of the output at 1 kHz, 0.5 Vpp differential out, at vt_2, against the
-//     first-order (Volterra) solution of the same equations with each OTA's cubic term, as a complex
+//     first-order (Volterra) solution of the same equations with each OTA's cubic and common-mode terms, as a complex
 //     ratio to the fundamental, within 5% of it (a wrong sign or factor in a3 fails);
 //   - noise: the density of the model's input-referred noise (Welch, Hann, 40 segments of 10 ms) in
 //     four bands from 300 Hz to 12 kHz against sw + kf/f, each band's mean within 35%.
 //   Prints a PASS or FAIL line for each and ends with $fatal if any failed.
 // fc: prints model_fc_hz_I (measured) and model_fc_calc_hz_I (continuous) at vt_I, I = 1, 2, 3.
-// thd, noise: the records (make model-records): THD against amplitude and frequency; a long noise
+// thd, noise: the records (make model-records): THD against amplitude and frequency (the input set so
+//   that the output's fundamental lies within 0.2% of each level); a long noise
 //   record's periodogram, referred to the input by the equations' |H|.
 `timescale 1ns/1ps
 
@@ -223,22 +224,25 @@ module tb_cirtri;
   endfunction
 
   // Expected Y3/Y1 at f for the input amplitude amp: first order in the cubic terms. An OTA input
-  // x = Re{X e^(j w t)} gives a3 x^3 a part Re{a3 X^3/4 e^(j 3 w t)}; these currents, gm a3/4 (P^3 - V1^3
-  // - Vo^3) on n1 and gm a3/4 V1^3 on out, drive the same equations at 3 w.
+  // x = Re{X e^(j w t)} gives a3 x^3 a part Re{a3 X^3/4 e^(j 3 w t)}; with the common-mode term, an OTA
+  // whose input net is n1 or out carries b x^3, b = a3 + kc kq (kc kq x^2 x, the net's common mode
+  // kq x^2); these currents, gm/4 (a3 P^3 - b V1^3 - b Vo^3) on n1 and gm b/4 V1^3 on out, drive the
+  // same equations at 3 w.
   task automatic hd3_calc(input real f, input real amp, output real rr, output real ri);
-    real hr, hi, pr, pi_, v1r, v1i, ur, ui, qr, qi, tr, ti, n1r, n1i, n2r, n2i, x1r, x1i, x3r, x3i, k;
+    real hr, hi, pr, pi_, v1r, v1i, ur, ui, qr, qi, tr, ti, n1r, n1i, n2r, n2i, x1r, x1i, x3r, x3i, k, b;
     // input amp sin(w t) = Re{-j amp e^(j w t)}
     h_ch(f, hr, hi, pr, pi_, v1r, v1i);
     cmul(pr, pi_, 0.0, -amp, ur, ui);    // P
     cmul(hr, hi, 0.0, -amp, qr, qi);     // Vo
     cmul(v1r, v1i, 0.0, -amp, tr, ti);   // V1
     v1r = tr; v1i = ti;
-    k = dut.gm * dut.a3 / 4.0;
+    k = dut.gm / 4.0;
+    b = dut.a3 + dut.kc * dut.kq;
     cube(ur, ui, x1r, x1i);
     cube(v1r, v1i, tr, ti);
     cube(qr, qi, x3r, x3i);
-    n1r = k * (x1r - tr - x3r); n1i = k * (x1i - ti - x3i);
-    n2r = k * tr; n2i = k * ti;
+    n1r = k * (dut.a3 * x1r - b * (tr + x3r)); n1i = k * (dut.a3 * x1i - b * (ti + x3i));
+    n2r = k * b * tr; n2i = k * b * ti;
     bq_solve(3.0 * 2.0 * PI * f, n1r, n1i, n2r, n2i, x1r, x1i, x3r, x3i);
     cdiv(x3r, x3i, qr, qi, rr, ri);
   endtask
@@ -395,6 +399,20 @@ module tb_cirtri;
     end
   endtask
 
+  // harmonics at f with the output's fundamental at target Vpp: the input amplitude starts at amp and is
+  // corrected by proportion (at most four runs) until the output lies within 0.2% of target, as the
+  // transistors' thd bench does (the model's large-signal gain differs from its linear gain).
+  task automatic harmonics_at(input real f, input real target, input real amp, input integer nsettle,
+                              output real vpp);
+    integer it;
+    for (it = 0; it < 4; it++) begin
+      harmonics(f, amp, nsettle, 5);
+      vpp = 2.0 * $sqrt(hr_k[1] * hr_k[1] + hi_k[1] * hi_k[1]);
+      if (fabs(vpp / target - 1.0) < 0.002) break;
+      amp = amp * target / vpp;
+    end
+  endtask
+
   task automatic do_thd();
     integer i, np;
     real g, amp, vpp, f;
@@ -404,8 +422,7 @@ module tb_cirtri;
     h_mag(1.0e3, g);
     for (i = 0; i < 8; i++) begin
       amp = vpps[i] / 2.0 / g;
-      harmonics(1.0e3, amp, 4000, 5);
-      vpp = 2.0 * $sqrt(hr_k[1] * hr_k[1] + hi_k[1] * hi_k[1]);
+      harmonics_at(1.0e3, vpps[i], amp, 4000, vpp);
       $display("thd_amp f_hz = 1000 out_vpp = %.4f thd_db = %.2f hd3_db = %.2f", vpp, thd_db(),
                10.0 * $log10((hr_k[3] * hr_k[3] + hi_k[3] * hi_k[3]) / (hr_k[1] * hr_k[1] + hi_k[1] * hi_k[1])));
     end
@@ -414,8 +431,7 @@ module tb_cirtri;
       f = 1.0 / (np * DT);
       h_mag(f, amp);
       amp = 0.25 / amp;
-      harmonics(f, amp, 4000 + 2 * np, 5);
-      vpp = 2.0 * $sqrt(hr_k[1] * hr_k[1] + hi_k[1] * hi_k[1]);
+      harmonics_at(f, 0.5, amp, 4000 + 2 * np, vpp);
       $display("thd_freq f_hz = %.1f out_vpp = %.4f thd_db = %.2f hd3_db = %.2f", f, vpp, thd_db(),
                10.0 * $log10((hr_k[3] * hr_k[3] + hi_k[3] * hi_k[3]) / (hr_k[1] * hr_k[1] + hi_k[1] * hi_k[1])));
     end

@@ -15,7 +15,12 @@ model bdota: one filter OTA alone, biased as in the channel, at vt_1, vt_2 and v
 * it prints
 *   bd_ggate_k         the triode pair's gate transconductance: the current out of outp per volt on
 *                      vg (cmo/vg opened by the AC on Vj0), at 10 kHz (S);
-*   bd_isink_k         the triode branch's current: what outp's sink draws once vg = vdd turns M1 off.
+*   bd_isink_k         the triode branch's current: what outp's sink draws once vg = vdd turns M1 off;
+* and, for the common-mode term (note model-thd-gap): bd_curve_p_k and bd_curve_m_k, the transfer curve
+* with the inputs' common mode at vcm + 20 mV and vcm - 20 mV (Vci); bd_cmo_k, v(cmo) against the
+* outputs' differential voltage vdo, -0.3 to 0.3 V in 25 mV steps (outputs at vcm +- vdo/2, Vdo); it prints
+*   bd_cmo0_k          v(cmo) with the outputs at vcm;
+*   bd_cmoa_k          d v(cmo) / d (outputs' common mode) there (Vco +-10 mV, central difference).
 * bd_vcm: vcm at vt_2.
 Vdd vdd 0 {vdd}
 Iref vdd iref 1u
@@ -27,8 +32,9 @@ Vx4 ibx4 0 0.9
 Vtune vdd vtune {mb_vt_2}
 * differential drive: the DC sweep on Vd, the AC on Vip/Vin
 Vd dn 0 dc 0
-Eip ipx vcm dn 0 0.5
-Ein inx vcm dn 0 -0.5
+Vci ic vcm dc 0
+Eip ipx ic dn 0 0.5
+Ein inx ic dn 0 -0.5
 Vip inp ipx dc 0 ac 0
 Vin inn inx dc 0 ac 0
 Xdut inp inn outp outn vtune vcm ib1 cmo vg ra1 vc1 ra2 vc2 ra3 vc3 vdd 0 bdota
@@ -36,9 +42,13 @@ Vj0 vg cmo dc 0 ac 0
 Vj1 ra1 vc1 0
 Vj2 ra2 vc2 0
 Vj3 ra3 vc3 0
-* outputs held at vcm; i(Vop) is the current the OTA pushes into outp
-Vop outp vcm dc 0 ac 0
-Von outn vcm dc 0 ac 0
+* outputs held at vcm (+ vco +- vdo/2, both 0 but for the CMFB's curve); i(Vop) is the current the OTA pushes into outp
+Vco oc vcm dc 0
+Vdo dno 0 dc 0
+Eop opx oc dno 0 0.5
+Eon onx oc dno 0 -0.5
+Vop outp opx dc 0 ac 0
+Von outn onx dc 0 ac 0
 .csparam mb_vt_1 = {mb_vt_1}
 .csparam mb_vt_2 = {mb_vt_2}
 .csparam mb_vt_3 = {mb_vt_3}
@@ -46,6 +56,8 @@ Von outn vcm dc 0 ac 0
 let bd_w = 2*pi*1e4
 let bd_v = 0
 let bd_x = 0
+let bd_c0 = 0
+let bd_cp = 0
 let bd_vts = vector(3)
 let bd_vts[0] = mb_vt_1
 let bd_vts[1] = mb_vt_2
@@ -98,9 +110,37 @@ foreach k 1 2 3
   echo "bd_isink_$k = $&bd_v"
   destroy all
   alter Vj0 dc = 0
-  * DC transfer curve
+  * DC transfer curve, then with the inputs' common mode 20 mV up and down
   dc Vd -0.3 0.3 0.025
   wrdata bd_curve_$k (i(Vop) - i(Von))/2
+  destroy all
+  alter Vci dc = 0.02
+  dc Vd -0.3 0.3 0.025
+  wrdata bd_curve_p_$k (i(Vop) - i(Von))/2
+  destroy all
+  alter Vci dc = -0.02
+  dc Vd -0.3 0.3 0.025
+  wrdata bd_curve_m_$k (i(Vop) - i(Von))/2
+  destroy all
+  alter Vci dc = 0
+  * the CMFB: v(cmo) at the outputs' rest, its slope in their common mode, its curve in their difference
+  op
+  let bd_v = v(cmo)
+  echo "bd_cmo0_$k = $&bd_v"
+  destroy all
+  alter Vco dc = 0.01
+  op
+  let bd_cp = v(cmo)
+  destroy all
+  alter Vco dc = -0.01
+  op
+  let bd_c0 = v(cmo)
+  destroy all
+  alter Vco dc = 0
+  let bd_v = (bd_cp - bd_c0)/0.02
+  echo "bd_cmoa_$k = $&bd_v"
+  dc Vdo -0.3 0.3 0.025
+  wrdata bd_cmo_$k v(cmo)
   destroy all
 end
 .endc

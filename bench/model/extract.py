@@ -120,12 +120,9 @@ def preamp_from_ac(rows, where="preamplifier table"):
     return a0, fhp, flp
 
 
-def harmonic_c3(curve, amplitude=0.25, where="transfer curve"):
-    """The cubic coefficient c3 of y = g (x + c3 x^3) that gives the curve's own third harmonic at a
-    peak input `amplitude`: with b1, b3 the sine coefficients of y(A sin(phi)),
-    c3 = -4 b3 / (A^2 (b1 + 3 b3)). Between the curve's points (x ascending, two of them beyond
-    +-amplitude on each side) y is taken on the cubic through the four nearest (Lagrange). Returns
-    c3 and |b3/b1|."""
+def _on_sine(curve, amplitude, where):
+    """y(A sin(phi)) at 4096 phases over a period, y taken between the curve's points (x ascending, two
+    of them beyond +-amplitude on each side) on the cubic through the four nearest (Lagrange)."""
     xs = [x for x, _ in curve]
     ys = [y for _, y in curve]
     if any(b <= a for a, b in zip(xs, xs[1:])):
@@ -133,7 +130,7 @@ def harmonic_c3(curve, amplitude=0.25, where="transfer curve"):
     if len(xs) < 6 or xs[1] > -amplitude or xs[-2] < amplitude:
         raise ExtractError(f"{where}: spans {xs[0]:g} to {xs[-1]:g} V in {len(xs)} points, not two beyond +-{amplitude:g} V")
     n = 4096
-    b1 = b3 = 0.0
+    out = []
     for k in range(n):
         phi = 2 * math.pi * k / n
         x = amplitude * math.sin(phi)
@@ -152,11 +149,54 @@ def harmonic_c3(curve, amplitude=0.25, where="transfer curve"):
                 if j != i:
                     term *= (x - xs[j]) / (xs[i] - xs[j])
             y += term
-        b1 += 2 * y * math.sin(phi) / n
-        b3 += 2 * y * math.sin(3 * phi) / n
+        out.append((phi, y))
+    return out
+
+
+def _coefficient(samples, harmonic, sine=True):
+    """2/N sum y sin(h phi) (or cos) of (phi, y) samples over a period."""
+    trig = math.sin if sine else math.cos
+    return sum(2 * y * trig(harmonic * phi) for phi, y in samples) / len(samples)
+
+
+def harmonic_c3(curve, amplitude=0.25, where="transfer curve"):
+    """The cubic coefficient c3 of y = g (x + c3 x^3) that gives the curve's own third harmonic at a
+    peak input `amplitude`: with b1, b3 the sine coefficients of y(A sin(phi)),
+    c3 = -4 b3 / (A^2 (b1 + 3 b3)). Between the curve's points (x ascending, two of them beyond
+    +-amplitude on each side) y is taken on the cubic through the four nearest (Lagrange). Returns
+    c3 and |b3/b1|."""
+    samples = _on_sine(curve, amplitude, where)
+    b1 = _coefficient(samples, 1)
+    b3 = _coefficient(samples, 3)
     if b1 == 0 or b1 + 3 * b3 == 0:
         raise ExtractError(f"{where}: no fundamental")
     return -4 * b3 / (amplitude ** 2 * (b1 + 3 * b3)), abs(b3 / b1)
+
+
+def cm_gain_slope(curve_p, curve_m, curve_0, delta=0.02, amplitude=0.25, where="transfer curves"):
+    """kc of gm (1 + kc xc): the relative change of the transfer curve's fundamental at a peak input
+    `amplitude` per volt of the inputs' common mode xc, from the curves at xc = +delta, -delta and 0:
+    kc = (b1(+delta) - b1(-delta)) / (2 delta b1(0))."""
+    b1 = [_coefficient(_on_sine(c, amplitude, f"{where} ({name})"), 1)
+          for c, name in ((curve_p, "+"), (curve_m, "-"), (curve_0, "0"))]
+    if b1[2] == 0:
+        raise ExtractError(f"{where}: no fundamental")
+    return (b1[0] - b1[1]) / (2 * delta * b1[2])
+
+
+def cmfb_square(cmo_curve, cmo0, slope, span=0.2, where="CMFB curve"):
+    """kq of e = kq vdo^2: the outputs' common-mode error e at which the OTA's CMFB balances a
+    differential output vdo. At each vdo of the curve (v(cmo) against vdo, outputs' common mode at
+    vcm) e = -(v(cmo) - cmo0)/slope, slope = d v(cmo)/d(outputs' common mode); kq is the least-squares
+    fit of e = kq vdo^2 over the points with 0 < |vdo| <= span, kq = sum(e vdo^2)/sum(vdo^4).
+    span is 0.2 V, not the test level's 0.25: at vt_hi (tt, extracted bdota) v(cmo) leaves the square
+    law from |vdo| = 0.225 V on, by a jump (note model-thd-gap)."""
+    if slope == 0:
+        raise ExtractError(f"{where}: v(cmo) does not move with the outputs' common mode")
+    points = [(x, -(y - cmo0) / slope) for x, y in cmo_curve if 1e-9 < abs(x) <= span + 1e-9]
+    if len([x for x, _ in points if x > 0]) < 3 or len([x for x, _ in points if x < 0]) < 3:
+        raise ExtractError(f"{where}: fewer than three points a side within +-{span:g} V")
+    return sum(e * x * x for x, e in points) / sum(x ** 4 for x, _ in points)
 
 
 def theta_from_c3(c3, k, v0, where="theta"):
@@ -287,7 +327,7 @@ def at_own_fc(two_port_at, scalars, start=1e4, where="two-port"):
 # the names of model/cirtri.sv's parameter file, in its order
 NAMES1 = ["vdd", "vcm", "a0", "fhp", "flp", "c1_unit", "n_c1", "c2_unit", "n_c2", "c_adc", "cw_n1",
           "cw_out", "sw", "kf"]
-NAMES3 = ["vt", "gm", "cgm", "go", "cin", "cout", "c12", "theta", "k", "v0"]
+NAMES3 = ["vt", "gm", "cgm", "go", "cin", "cout", "c12", "theta", "k", "v0", "kq", "kc"]
 
 
 def write_params(path, scalars, points, header):

@@ -7,8 +7,8 @@ extracted bdota, the schematic preamp and bias) and $SIGNOFF_DIR (its folder). A
 
 1. bench/model/channel.sp, the whole channel: the 10 kHz bisection gives vt10; the channel's .noise
    there; its .ac at vt_lo, vt10 and vt_hi, whose fc (3 dB below the 1 kHz gain) is the transistors'.
-2. The blocks alone: bench/model/bdota.sp (one OTA's two-port, gate transconductance, triode current
-   and transfer curve at the same three vt), bench/model/mim.sp (one C1 unit, one C2 unit),
+2. The blocks alone: bench/model/bdota.sp (one OTA's two-port, gate transconductance, triode current,
+   transfer curve at three input common modes and its CMFB's curve at the same three vt), bench/model/mim.sp (one C1 unit, one C2 unit),
    bench/model/preamp.sp (the preamplifier with the load it has in the channel: the OTA's input
    capacitance from the bdota deck and the route's wire load).
 3. The model's parameters (bench/model/extract.py) from those blocks and the design's counts only,
@@ -137,7 +137,7 @@ def main():
     # 2. the blocks alone
     vt_params = {f"mb_vt_{k}": vts[k - 1] for k in (1, 2, 3)}
     log_bd = run_deck("bench/model/bdota.sp", vt_params, folder, header, netlist, "bdota")
-    names = ["bd_vcm"] + [f"bd_{q}_{k}" for q in ("ggate", "isink") for k in (1, 2, 3)]
+    names = ["bd_vcm"] + [f"bd_{q}_{k}" for q in ("ggate", "isink", "cmo0", "cmoa") for k in (1, 2, 3)]
     bd = ex.read_values(log_bd, names, "bdota.log")
     ports = [ex.two_port(ex.read_table(path(f"bd_yin_{k}"), 6, 40), ex.read_table(path(f"bd_yout_{k}"), 6, 40),
                          f"bd_yin_{k}, bd_yout_{k}") for k in (1, 2, 3)]
@@ -160,8 +160,14 @@ def main():
         v0 = bd[f"bd_isink_{k}"] / bd[f"bd_ggate_{k}"] + (1 + kb) * vts[k - 1] / 2  # I = beta (V0 - n Vsd/2) Vsd, n = 1 + K
         c3, h3 = ex.harmonic_c3(ex.read_table(path(f"bd_curve_{k}"), 2, 25), 0.25, f"bd_curve_{k}")
         theta = ex.theta_from_c3(c3, kb, v0, f"theta at vt_{k}")
+        # the common-mode term (note model-thd-gap): the CMFB's square law and gm's slope in input CM
+        kq = ex.cmfb_square(ex.read_table(path(f"bd_cmo_{k}"), 2, 25), bd[f"bd_cmo0_{k}"], bd[f"bd_cmoa_{k}"],
+                            0.2, f"bd_cmo_{k}")
+        kc = ex.cm_gain_slope(ex.read_table(path(f"bd_curve_p_{k}"), 2, 25),
+                              ex.read_table(path(f"bd_curve_m_{k}"), 2, 25),
+                              ex.read_table(path(f"bd_curve_{k}"), 2, 25), 0.02, 0.25, f"bd_curve_p/m_{k}")
         hd3.append(h3)
-        points.append(dict(values, vt=vts[k - 1], theta=theta, k=kb, v0=v0))
+        points.append(dict(values, vt=vts[k - 1], theta=theta, k=kb, v0=v0, kq=kq, kc=kc))
     params_path = path("cirtri_params.txt")
     ex.write_params(params_path, scalars, points, [
         f"Cirtri model parameters, corner {corner} ({vdd:g} V, {temp:g} C), made by the model bench",
@@ -194,6 +200,8 @@ def main():
         print(f"mb_fc_equations_{k}_hz = {got[f'model_fc_calc_hz_{k}']:.6g}")
         print(f"mb_fc_err_{k}_pct = {errs[k - 1]:.4f}")
         print(f"mb_ota_hd3_{k}_db = {20 * math.log10(max(hd3[k - 1], 1e-15)):.2f}")
+        # what the common-mode term alone gives an OTA whose input net swings 0.25 V peak: kc kq A^2/4
+        print(f"mb_ota_hd3_cm_{k}_db = {20 * math.log10(max(abs(points[k - 1]['kc'] * points[k - 1]['kq']) * 0.25 ** 2 / 4, 1e-15)):.2f}")
         print(f"mb_fchar_{k}_hz = {fchar[k - 1]:.6g}")
     # what each part of the OTA's two-port does to the model's fc at vt10 (design review R5)
     full = dict(scalars, **points[1])

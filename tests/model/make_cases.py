@@ -48,6 +48,13 @@ write("curve_theta_0p8.txt", None, [(x, mobility(x)) for x in xs])
 write("curve_c3_m0p1.txt", None, [(x, 1e-6 * (x - 0.1 * x ** 3)) for x in xs])
 write("curve_short.txt", None, [(x, 1e-6 * x) for x in xs if abs(x) <= 0.2 + 1e-9])
 
+# the common-mode term: transfer curves at input CM +-20 mV and 0 of gm (1 + kc xc) f(x), kc = -0.9,
+# f(x) = x - 0.1 x^3; and v(cmo) against the outputs' difference vdo for e = kq vdo^2, kq = 0.16, with
+# v(cmo) = 0.6 - 0.45 e (slope 0.45 per volt of the outputs' common mode, as the bdota deck reads it)
+for name, xc in (("curve_cm_p.txt", 0.02), ("curve_cm_m.txt", -0.02), ("curve_cm_0.txt", 0.0)):
+    write(name, None, [(x, 1e-6 * (1 - 0.9 * xc) * (x - 0.1 * x ** 3)) for x in xs])
+write("cmo_kq_0p16.txt", None, [(x, 0.6 - 0.45 * 0.16 * x * x) for x in xs])
+
 # input-referred noise density (f, V/rtHz) of sw + kf/f, as the channel deck writes it
 write("noise_known.txt", None, [(f, math.sqrt(9e-16 + 5e-13 / f)) for f in freqs(10, 10e3, 20)])
 write("noise_garbled.txt", None, [(f, math.sqrt(9e-16 + 5e-13 / f)) if k != 7 else (f, 1.0, 2.0)
@@ -67,7 +74,7 @@ ideal = {"vdd": 1.8, "vcm": 0.9, "a0": 100, "fhp": 1e-3, "flp": 1e6, "c1_unit": 
          "c2_unit": 38e-12, "n_c2": 1, "c_adc": 2e-12, "cw_n1": 0, "cw_out": 0, "sw": 1e-15, "kf": 1e-12}
 points = {"vt": (0.04, 0.14, 0.24), "gm": (0.89e-6, 1.78e-6, 2.67e-6), "cgm": (0, 0, 0), "go": (0, 0, 0),
           "cin": (0, 0, 0), "cout": (0, 0, 0), "c12": (0, 0, 0), "theta": (0, 0, 0), "k": (0.3, 0.3, 0.3),
-          "v0": (0.38, 0.38, 0.38)}
+          "v0": (0.38, 0.38, 0.38), "kq": (0, 0, 0), "kc": (0, 0, 0)}
 lines = [f"{name} = {value:.10g}" for name, value in ideal.items()]
 lines += [f"{name}_{k + 1} = {values[k]:.10g}" for name, values in points.items() for k in range(3)]
 head = ["An ideal biquad: C1 = 20 pF, C2 = 38 + 2 pF, no go, no pin capacitance, gm 0.89, 1.78, 2.67 uS:",

@@ -88,6 +88,23 @@ class Extraction(unittest.TestCase):
         self.assertLess(theta, 0)
         self.assertAlmostEqual(ex.a3_of(theta, 0.3, 0.38), -0.1, delta=1e-9)
 
+    def test_cm_gain_slope(self):
+        # curves gm (1 + kc xc) f(x) at xc = +-20 mV and 0, kc = -0.9: the fundamental scales with
+        # (1 + kc xc) exactly, whatever f is
+        kc = ex.cm_gain_slope(ex.read_table(case("curve_cm_p.txt"), 2, 25), ex.read_table(case("curve_cm_m.txt"), 2, 25),
+                              ex.read_table(case("curve_cm_0.txt"), 2, 25), 0.02, 0.25)
+        self.assertAlmostEqual(kc, -0.9, delta=1e-6)
+
+    def test_cmfb_square(self):
+        # v(cmo) = 0.6 - 0.45 kq vdo^2 with slope 0.45: e = kq vdo^2, kq = 0.16, which the least squares
+        # over +-0.2 V return exactly
+        kq = ex.cmfb_square(ex.read_table(case("cmo_kq_0p16.txt"), 2, 25), 0.6, 0.45, 0.2)
+        self.assertAlmostEqual(kq, 0.16, delta=1e-9)
+        with self.assertRaises(ex.ExtractError):
+            ex.cmfb_square(ex.read_table(case("cmo_kq_0p16.txt"), 2, 25), 0.6, 0.0, 0.2)
+        with self.assertRaises(ex.ExtractError):  # two points a side within +-0.05 V
+            ex.cmfb_square(ex.read_table(case("cmo_kq_0p16.txt"), 2, 25), 0.6, 0.45, 0.05)
+
     def test_short_curve_fails(self):
         with self.assertRaises(ex.ExtractError):
             ex.harmonic_c3(ex.read_table(case("curve_short.txt"), 2, 10), 0.25)
