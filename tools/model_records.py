@@ -50,6 +50,11 @@ def commit_of():
     return done.stdout.strip() + (" (with uncommitted changes)" if dirty else "")
 
 
+# The transistors' THD at 1 kHz, tt, by output level (Vpp): the thd (0.5) and thd08 (0.8) benches, extracted
+# bdota, the whole make test run that the README's table names.
+TRANSISTOR_THD_TT = {0.5: -47.4, 0.8: -32.7}
+
+
 def thd_record(vvp, run, params, command):
     out, seconds = run_tb(vvp, params, "thd")
     rows = re.findall(r"(?m)^thd_(amp|freq) f_hz = (\S+) out_vpp = (\S+) thd_db = (\S+) hd3_db = (\S+)$", out)
@@ -64,7 +69,8 @@ def thd_record(vvp, run, params, command):
     lines += [f"> {line}" for line in header_of(params)] + [""]
     lines += [f"vt = vt_2 = {p['vt_2']:g} V (the 10 kHz setting of that run). THD from harmonics 2 to 9 of the "
               "differential output over five whole periods after 4 ms (model/tb_cirtri.sv, mode thd); the input "
-              "amplitude is set from the model's linear gain, so out_vpp is what came out.", ""]
+              "amplitude is corrected until the output's fundamental lies within 0.2% of each level, and out_vpp is "
+              "what came out.", ""]
     lines += ["| f (Hz) | out (Vpp) | THD (dB) | HD3 (dB) |", "|---|---|---|---|"]
     lines += [f"| {float(f):.0f} | {float(v):.4f} | {float(t):.2f} | {float(h):.2f} |" for kind, f, v, t, h in rows
               if kind == "amp"]
@@ -72,7 +78,12 @@ def thd_record(vvp, run, params, command):
               "|---|---|---|---|"]
     lines += [f"| {float(f):.1f} | {float(v):.4f} | {float(t):.2f} | {float(h):.2f} |" for kind, f, v, t, h in rows
               if kind == "freq"]
-    verdict = []
+    verdict, apart = [], []
+    for rows_at, level in ((at_05, 0.5), (at_08, 0.8)):
+        if rows_at:
+            apart.append(f"at {level} Vpp the model's {float(rows_at[0][3]):.1f} dB lies "
+                         f"{TRANSISTOR_THD_TT[level] - float(rows_at[0][3]):.1f} dB under the transistors' "
+                         f"{TRANSISTOR_THD_TT[level]} dB")
     if at_05:
         verdict.append(f"at 0.5 Vpp, 1 kHz: {float(at_05[0][3]):.2f} dB against the specification's -40 dB "
                        f"({'met' if float(at_05[0][3]) <= -40 else 'not met'} by the model)")
@@ -80,11 +91,18 @@ def thd_record(vvp, run, params, command):
         verdict.append(f"at 0.8 Vpp: {float(at_08[0][3]):.2f} dB against the stretch goal's -45 dB "
                        f"({'met' if float(at_08[0][3]) <= -45 else 'not met'} by the model)")
     lines += ["", "Result: " + "; ".join(verdict) + ".", "",
+              "Against the transistors (thd and thd08 benches, tt, README's table): " + "; ".join(apart) + ". "
+              "The model's THD is not the channel's: at 0.5 Vpp it stands for the biquad alone (note model-thd-gap).", "",
               "What the model holds of distortion: each OTA's cubic term, fitted to that OTA's own DC transfer curve "
-              "(inputs swept, outputs held at vcm) at 0.25 V peak, and nothing else: not the output swing's "
-              "effect on the OTAs, the common-mode loops, the level shifters' body window at 0.8 Vpp "
-              "(Cirtri architecture, Levels) or the preamplifier. The transistors' own THD comes from the thd "
-              "and thd08 benches; see model/README.md for how far apart the two are.", ""]
+              "(inputs swept, outputs held at vcm) at 0.25 V peak, and the common-mode term (note model-thd-gap): "
+              "the output common mode kq y^2 that each OTA's CMFB leaves on a net swinging y, and gm's slope kc in "
+              "the input common mode of the OTAs that net drives, both from the OTA alone at DC. The common-mode "
+              "loops are taken as fast (quasi-static), which the biquad's 2 kHz common mode bears out at 1 kHz "
+              "but nothing shows above. Not held: the preamplifier's own distortion and its output common mode, "
+              "the level shifters' body window at 0.8 Vpp (Cirtri architecture, Levels), the jump of the OTA's "
+              "CMFB beyond 0.2 V of differential output at vt_hi. The model's figures are not the channel's: "
+              "the transistors' THD comes from the thd and thd08 benches, and model/README.md gives how far "
+              "apart the two are.", ""]
     return "\n".join(lines)
 
 

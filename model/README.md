@@ -29,15 +29,19 @@ The equations are in the file's header: the preamplifier as a0 s/(s + wh)/(1 + s
 the node equations of n1 and out with each OTA as its measured two-port (y11 = s cin, y12 = s c12,
 y21 = gm + s cgm, y22 = go + s cout; I_outp = gm (v(inp) - v(inn))/2 as the biquad's header defines
 gm) and the capacitances at the run's corner, each OTA's transconductance carrying the cubic term
-f(x) = x + a3 x^3 of the mobility-degradation form (Zhang and El-Masry, Section II, eq. 6), and
-white plus 1/f noise at the input.
+f(x) = x + a3 x^3 of the mobility-degradation form (Zhang and El-Masry, Section II, eq. 6) and the
+common-mode term (below: gm f(x) (1 + kc e), e = kq y^2 the common mode that the CMFB of the OTA
+driving the input net leaves there), and white plus 1/f noise at the input.
 
 Discretisation: the preamplifier's two sections by the bilinear transform, the biquad's linear part
-by the trapezoidal rule, the cubic term explicit. The transform's own error on fc is (pi fc DT)^2/3:
+by the trapezoidal rule, the cubic and common-mode terms explicit. The transform's own error on fc is (pi fc DT)^2/3:
 0.003% at 2.9 kHz, 0.033% at 10 kHz and 0.069% at 14.5 kHz at DT = 1 us (self-check on
 tests/cases/model/params_tt.txt, which compares the model's fc, found with sines, with the continuous
-equations'). The self-check's HD3 agrees with the equations' first-order (Volterra) solution within
-about 1% of it (complex ratio to the fundamental); its gain at 1 kHz within 0.00001 dB.
+equations'). The self-check's HD3 (-52.08 dB) agrees with the equations' first-order (Volterra)
+solution (-52.32 dB) within 3.4% of it (complex ratio to the fundamental; about 1% before the
+common-mode term, at -87 dB; the first-order solution leaves out the terms of higher order, such as
+kc kq a3 x^5 and the harmonic's own feedback through the nonlinear terms); its gain at 1 kHz within
+0.00001 dB.
 
 Noise: white, one Gaussian sample a step; 1/f, thirteen first-order sections two a decade from
 0.01 Hz to 10 kHz, the sections above 10 kHz that the sum leaves out being added to the white part.
@@ -62,6 +66,8 @@ arithmetic), Box-Muller. With noise on a step costs about 28 us of Icarus, 7 us 
 | vt_1, vt_2, vt_3 | V | vt_lo, vt10 (the channel's 10 kHz setting, found by bench/lib/fc10k.spice), vt_hi | the corner and channel.sp |
 | gm_k, cgm_k, go_k, cin_k, cout_k, c12_k | S, F | the OTA's two-port at vt_k, taken at the model's own fc there | bdota.sp: one bdota, fed by the bias block, inputs and outputs at vcm, 200 Hz to 100 kHz |
 | theta_k, k_k, v0_k | 1/V, -, V | eq. 6's theta, K and V0 at vt_k | bdota.sp (below) |
+| kq_k | 1/V | the output common mode (against vcm) at which the OTA's CMFB balances a differential output y: kq y^2 | bdota.sp: v(cmo) against y, outputs held (below) |
+| kc_k | 1/V | gm's relative change per volt of input common mode: gm (1 + kc xc) | bdota.sp: transfer curves at xc = +-20 mV (below) |
 
 The model bench takes nothing from the biquad's wiring, so a wiring slip between correct blocks shows
 as model_fc (design review R5; fault F2).
@@ -81,6 +87,19 @@ and the terminal curves fix only that combination (a threshold shift trades thet
 theta is as good as the V0 estimate, while a3, and so the model's HD3, reproduce the curve's exactly.
 Eq. 6's form is expansive; a negative theta stands for a curve that compresses, as the hot corners'
 are (the forward-biased junctions of note bdota-hd3-junctions outweigh mobility degradation there).
+
+**The common-mode term** (note model-thd-gap). Each OTA's CMFB, seen alone with its outputs held,
+balances a differential output y at an output common mode e = kq y^2 above vcm (its sense triodes
+cancel y only to first order), and its transconductance moves with its inputs' common mode xc as
+gm (1 + kc xc). In the biquad OTA 2's CMFB holds n1 and OTA 4's holds out, so OTAs 2 and 4 (inputs
+n1) and 3 (inputs out) carry gm f(x) (1 + kc kq x^2): a cubic kc kq x^3 that OTA 1, whose inputs come
+from the preamplifier, does not cancel below fc, as it cancels most of a3's. The outputs sit at
+vcm + kq vo^2. bdota.sp gives kc as the relative slope of the transfer curve's fundamental at 0.25 V
+peak in the inputs' common mode (curves at +-20 mV), and kq as the least-squares fit of e = kq y^2
+over |y| <= 0.2 V, e = -(v(cmo) - v(cmo) at rest) / (d v(cmo)/d(outputs' CM)), with the outputs held
+at vcm +- y/2. Beyond 0.2 V the fit would take in a jump of v(cmo) (at vt_hi from |y| = 0.225 V, tt;
+note model-thd-gap). The CM loops are taken as quasi-static; the biquad's 2 kHz common mode at 1 kHz
+bears that out (5.17 mV against kq A^2/2 = 5.10 mV, dev/biquad thd_exp, tt, schematic), nothing above.
 
 ## Against the transistors
 
@@ -105,14 +124,19 @@ capacitances, +0.49 to +0.66%. The MIM units read 2.00 (tt), 2.24 (ss) and 1.77 
 OTA's inp on vcm) the same bench reads fc_err_pct 28.3 (ss_hot) to 29.1 (ff_cold): the model's fc lies
 22 to 29% under the channel's, and the blocks alone do not see why.
 
-**Distortion: the model does not hold what sets the channel's THD.** The cubic term reproduces each
-OTA's own transfer curve (HD3 of one OTA at 0.25 V peak: -70 to -80 dB at tt over the span), and the
-model gives -86.9 dB of THD at 0.5 Vpp, 1 kHz, tt (doc/records/model_thd.md), where the transistors'
-thd bench reads -47.4 dB (README's table). The biquad alone, driven ideally at 0.5 Vpp out, gives
-HD3 -51.6 dB, with 5.17 mV of output common mode at 2 kHz (dev/biquad thd_cm bench, tt, schematic
-bdota): the distortion arises in the biquad, not in the OTA's differential transfer curve. Its
-mechanism (output swing, the common-mode loops, or both) is not identified; until it is, the model's
-THD must not be read as the channel's.
+**Distortion: the model holds the biquad's, not the channel's.** The biquad's HD3 comes from its
+common-mode loops (note model-thd-gap): OTA 4's CMFB leaves a 2f common mode on out that OTA 3's
+body-driven inputs mix with the signal into 3f; with its inputs fed the difference only, the biquad's
+HD3 falls from -51.6 to -86.7 dB (dev/biquad thd_exp and thd_exp_clean, tt, schematic). With the
+common-mode term the model gives THD -52.2 dB at 0.5 Vpp, 1 kHz, tt (doc/records/model_thd.md; -86.9 dB
+without it), against -51.6 dB of the biquad alone, ideally driven (thd_exp). The channel's thd bench
+reads -47.4 dB at tt (README's table): **the model's THD is 4.8 dB better than the transistors' at
+0.5 Vpp, and 11.2 dB better at 0.8 Vpp** (-43.9 dB against thd08's -32.7 dB, where the level shifters'
+body window, not modelled, sets it). What makes the channel 4.2 dB worse than the biquad alone was not
+simulated (the preamplifier's output common mode on OTA 1's inputs is a candidate). Read the model's
+THD as the biquad's at up to 0.5 Vpp and 1 kHz, 4.8 dB under the channel's at tt, never as the
+channel's.
 
 Not modelled: input common mode and CMRR, offset, mismatch, supply and temperature within a run,
-start-up, overload, the body window at 0.8 Vpp, the preamplifier's own distortion (-90.7 dB, tt).
+start-up, overload, the body window at 0.8 Vpp, the preamplifier's own distortion (-90.7 dB, tt) and
+its output common mode, the CM loops' dynamics (the common-mode term is quasi-static).
