@@ -1,6 +1,6 @@
 # The model's THD: against output amplitude and against frequency
 
-Made by `python3 tools/model_records.py build/signoff/cirtri.sim.model/spec/model/tt thd` on commit 9159f21 Note model-thd-gap: the biquad's HD3 is set by the CM loops' 2f common mode mixed in the OTAs' body-driven inputs (four dev runs); model README and the THD record's text say how far the model's THD lies from the transistors' (with uncommitted changes), in 12 s of Icarus. Parameters: build/signoff/cirtri.sim.model/spec/model/tt/cirtri_params.txt, whose header reads:
+Made by `python3 tools/model_records.py build/signoff/cirtri.sim.model/spec/model/tt thd` on commit f8b5e2f THD record on the model with the common-mode term: -52.2 dB at 0.5 Vpp, -43.9 dB at 0.8 Vpp (1 kHz, tt) (with uncommitted changes), in 13 s of Icarus. Parameters: build/signoff/cirtri.sim.model/spec/model/tt/cirtri_params.txt, whose header reads:
 
 > Cirtri model parameters, corner tt (1.8 V, 27 C), made by the model bench
 > (bench/model/model_bench.py) from block simulations: bdota extracted, preamp and bias schematic.
