@@ -20,11 +20,11 @@
 // Common-mode term (note model-thd-gap): each OTA's CMFB, seen alone with its outputs held, balances a
 // differential output y at an output common mode kq y^2 above vcm, and its transconductance moves with
 // its inputs' common mode xc as gm (1 + kc xc). In the biquad OTA 2's CMFB holds n1 and OTA 4's holds
-// out (quasi-static: the CM loops are fast against 2f), so
+// out (taken as quasi-static, which the biquad's 2 kHz common mode bears out at 1 kHz; nothing above), so
 //   e1 = kq v1^2 (n1's common mode, against vcm),   eo = kq vo^2 (out's),
 // and the OTAs whose inputs are n1 (2 and 4) or out (3) carry gm f(x) (1 + kc e); OTA 1's inputs come
 // from the preamplifier, whose common mode is not modelled (xc = 0). For a sine on a net this is a cubic
-// kc kq x^3 more: an HD3 of kc kq A^2/4 that, unlike a3's, OTA 1 does not cancel below fc.
+// kc kq x^3 more: an HD3 of |kc kq| A^2/4 that, unlike a3's, OTA 1 does not cancel below fc.
 // With v1 = n1p - n1n and vo = outp - outn, the node equations (each side's current, doubled) are
 //   C1e dv1/dt = gm f(vpa) - gm f(v1) (1 + kc e1) - gm f(vo) (1 + kc eo) - 3 go v1
 //                + cgm d(vpa - v1 - vo)/dt + c12 d(v1 - vo)/dt
