@@ -1,6 +1,6 @@
 # The model's input-referred noise: a long record against the channel's .noise
 
-Made by `python3 tools/model_records.py build/signoff/cirtri.sim.model/spec/model/tt noise 60` on commit b1de7cc Model of the channel (model/cirtri.sv), its self-checking Icarus bench and the model bench: bench/model decks for the channel and the blocks alone (moved from dev/), parameters from the blocks, command bench model in signoff/cirtri.toml (with uncommitted changes), in 865 s of Icarus. Parameters: build/signoff/cirtri.sim.model/spec/model/tt/cirtri_params.txt, whose header reads:
+Made by `python3 tools/model_records.py build/signoff/cirtri.sim.model/spec/model/tt noise 60` on commit af21397 Model header: the common-mode term's quasi-static assumption as far as it was checked, in 1045 s of Icarus. Parameters: build/signoff/cirtri.sim.model/spec/model/tt/cirtri_params.txt, whose header reads:
 
 > Cirtri model parameters, corner tt (1.8 V, 27 C), made by the model bench
 > (bench/model/model_bench.py) from block simulations: bdota extracted, preamp and bias schematic.
