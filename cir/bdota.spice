@@ -11,7 +11,8 @@
 *   2.91 ff_cold, 2.46 ff_hot uS.
 *   alone, 20 pF loads (dev/bdota op bench, tt, vt = 0.15 V): supply 10.69 uA (ib diode included);
 *   output CM within 2.05 mV of vcm over the span at all five corners (op bench, each corner);
-*   DC gain 45.9 to 50.6 dB at tt over the span (dev/bdota small bench).
+*   DC gain 45.9 to 50.6 dB at tt over the span (dev/bdota small bench, since moved into the model
+*   bench as bench/model/bdota.sp).
 *   In the channel, extracted in all four positions (whole make test, the run the README's table names):
 *   cutoff 2.21 (ss_hot) to 3.61 kHz (ff_cold) at vt_lo, 11.49 (ss_hot) to 17.85 kHz (ff_cold) at vt_hi
 *   (tune bench); n1 CM loop (OTA 2's CMFB on OTAs 1 to 3) 51.3 (ss_hot) to 53.0 deg (ff_cold), least at

@@ -84,7 +84,7 @@ the table above.
 | LVS | bdota matches cir/bdota.spice (netgen, through signoff) |
 | extraction | bdota, capacitance only (Magic) |
 | extracted simulation | every channel bench runs the extracted bdota in all four biquad positions (signoff/cirtri.toml), and bdota's own gm row (signoff/bdota.toml) |
-| model | model/cirtri.sv, a real-number model at a 1 us step, its parameters from the blocks alone at the run's corner (model bench, bench/model/); row model_fc at every corner; self-checking Icarus bench and the extraction's tests in `make test`; its THD is not the channel's (model/README.md, Distortion) |
+| model | model/cirtri.sv, a real-number model at a 1 us step, its parameters from the blocks alone at the run's corner (model bench, bench/model/); row model_fc at every corner; self-checking Icarus bench and the extraction's tests in `make test`; its THD is the biquad's, 4.8 dB under the channel's at tt (note model-thd-gap) |
 
 Rows not met stand in [signoff/pending](signoff/pending) with their best figure; rows, cells and faults
 not built yet are listed there too: the model and its row model_fc, the overload bench, the start-up

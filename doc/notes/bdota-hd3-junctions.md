@@ -1,6 +1,6 @@
 # bdota: HD3 at 70 C set by forward-biased junctions of the body-driven devices (finding)
 
-**Seen.** Dev hd3 bench (outputs held at vcm, 0.5 Vpp differential at 1 kHz, HD3 of the output
+**Seen.** Dev hd3 bench (since merged into the model bench's bench/model/bdota.sp; outputs held at vcm, 0.5 Vpp differential at 1 kHz, HD3 of the output
 current): -71 to -78 dB at tt and -65 to -109 dB at ss_cold over vt = 0.04 to 0.24 V, but -48.0 dB
 (vt = 0.04), -57.6 (0.14) and -56.7 dB (0.24) at ss_hot, and -48.2, -56.8, -55.9 dB at ff_hot.
 
