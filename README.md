@@ -86,10 +86,15 @@ the table above.
 | extracted simulation | every channel bench runs the extracted bdota in all four biquad positions (signoff/cirtri.toml), and bdota's own gm row (signoff/bdota.toml) |
 | model | model/cirtri.sv, a real-number model at a 1 us step, its parameters from the blocks alone at the run's corner (model bench, bench/model/); row model_fc at every corner; self-checking Icarus bench and the extraction's tests in `make test`; its THD is the biquad's, 4.8 dB under the channel's at tt (note model-thd-gap) |
 
-Rows not met stand in [signoff/pending](signoff/pending) with their best figure; rows, cells and faults
-not built yet are listed there too: the model and its row model_fc, the overload bench, the start-up
-state of the preamplifier's summing nodes (design review V7), the datasheet and the circuit faults F1
-and F2. The pseudo-resistors' noise is not simulated (the kit's junctions carry no noise in ngspice).
+Rows not met stand in [signoff/pending](signoff/pending) with their best figure: the project row
+vsb_mismatch (three recorded attempts), the two stretch goals, and the pseudo-resistors' noise, which is
+not simulated (the kit's junctions carry no noise in ngspice). Planted faults, each a patch in
+tests/faults/ that signoff applies to a copy: F1, a misplaced decimal point in the preamplifier's
+feedback capacitors, caught by the gain row; F2, the damping OTA's input wired to vcm in the biquad,
+caught by model_fc (the model's parameters come from the blocks alone); F3, a via left out of the
+drawn OTA, caught by LVS. Start-up (design review V7) is judged by the channel's function where it
+leaves the preamplifier's summing nodes (note startup-summing-nodes); the overload bench (R8) holds the
+channel's recovery after a 20 mV, 10 ms electrode pulse to 10 ms.
 The review table, each finding with its failing case, severity, fix and covering run, is
 [doc/design_review.rst](doc/design_review.rst); design failures met, with cause and fix, are in
 [doc/notes/](doc/notes/), with the Vtune span and the per-block current and noise breakdown against the
@@ -101,11 +106,11 @@ and corner.
 
 ## Set-up and the two commands
 
-On a fresh machine of the project's kind (ngspice 45, Magic, netgen, KLayout with klayout.db in
+On a fresh machine of the project's kind (ngspice 45, Icarus Verilog, Magic, netgen, KLayout with klayout.db in
 $PYTHON_EXE, the sky130A kit under PDK_ROOT, and `signoff` on PATH, as the machine image has them):
 
     make sim     # the main job: draws bdota, then the channel at typical, every bench once, one table
-    make test    # the tests: draws bdota, then signoff run, whole, on each configuration in signoff/; then the pending list
+    make test    # the tests: draws bdota, the model's tests, then signoff run, whole, on each configuration in signoff/; then the pending list
 
 `.ci/run` installs what the project uses and calls `make test`.
 
@@ -119,10 +124,11 @@ signed off; SIGNOFF OPEN means that everything still failing is on the pending l
 | path | what |
 |---|---|
 | cir/ | one block a file: bias, preamp, bdota (the body-driven OTA), biquad, cirtri (the top) |
-| bench/ | plain ngspice decks, one for each bench of the specification, and bdota_gm (the drawn OTA's own row); bench/lib/ holds their shared drive, span and methods |
+| bench/ | plain ngspice decks, one for each bench of the specification, overload (design review R8) and bdota_gm (the drawn OTA's own row); bench/lib/ holds their shared drive, span and methods; bench/model/ is the model bench (a command bench: its block decks and the parameter extraction) |
 | layout/ | bdota.py, the klayout.db script that draws bdota (`make gds`), and plot.py, its picture (`make layout-plot`) |
-| signoff/ | cirtri.toml (kind models: every row at the locked corners, bdota extracted), the locked limits, pending; bdota.toml (kind analog: the drawn OTA's DRC, LVS, extraction and its gm row, with the layout fault F3) |
+| signoff/ | cirtri.toml (kind models: every row at the locked corners, bdota extracted, faults F1 and F2), the locked limits, pending; bdota.toml (kind analog: the drawn OTA's DRC, LVS, extraction and its gm row, with the layout fault F3) |
 | dev/ | block-level benches used while designing (not run by CI) |
-| doc/ | design_review.rst (the review table), notes/ (design failures, choices), plots/ |
-| tools/ | results.py and plots.py, the generators of the table and plots above (run after `make test`) |
-| tests/ | cases/, fixtures/, faults/ (planted faults come with the parts they test: F3, a via left out in the layout) |
+| model/ | cirtri.sv, the channel's real-number model, and tb_cirtri.sv, its self-checking Icarus bench (model/README.md) |
+| doc/ | datasheet.md, design_review.rst (the review table), notes/ (design failures, choices), records/ (the model's long records, `make model-records`), plots/ |
+| tools/ | results.py, datasheet.py (with area.py) and plots.py, the generators of the table, the datasheet's figures and the plots (run after `make test`); model_records.py, the model's long records |
+| tests/ | model/ (the model's and its extraction's tests, `make model-test`, run by `make test`), cases/ (their inputs), fixtures/, faults/ (F1, F2, F3) |
