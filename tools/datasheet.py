@@ -10,6 +10,7 @@ log, figure or marker stops it: nothing is left blank.
 Usage: python3 tools/datasheet.py [--check]   (--check prints the parts and writes nothing)
 """
 import json
+import subprocess
 import sys
 import tomllib
 
@@ -63,8 +64,11 @@ def main():
     parts["pins"] = lines
 
     # ---- figures
+    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h"],
+                            capture_output=True, text=True, check=True).stdout.strip()
     head = ["Made by `python3 tools/datasheet.py` from a whole `signoff run signoff/cirtri.toml` (verdict: "
-            f"{verdict}); each bench's log under build/signoff/cirtri/spec/BENCH/CORNER. Source: {TRANSISTORS}, "
+            f"{verdict}) of the sources at commit {commit} (make test; the run's inputs are checked against the "
+            "tree); each bench's log under build/signoff/cirtri/spec/BENCH/CORNER. Source: {TRANSISTORS}, "
             "unless the row says model. Status is signoff's for the row.", "",
             "| figure | limit | unit | " + " | ".join(CORNERS) + " | bench | source | status |",
             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
