@@ -15,18 +15,11 @@ import sys
 import tomllib
 
 import area
-from results import CORNERS, OTA_RUN, ROOT, RUN, check_inputs, figures_of, fmt, sample_figures
+from results import (CHANNEL, CORNERS, OTA_RUN, PER_CORNER, ROOT, RUN, check_inputs, figure, figures_of, fmt,
+                     row_status, sample_figures)
 
 SHEET = ROOT / "doc/datasheet.md"
-TRANSISTORS = "transistors: bdota extracted from its layout (x4), preamp and bias schematic"
-MODEL = "model (model/cirtri.sv) against the transistors"
-
-
-def fig(bench, corner, name):
-    vals = figures_of(RUN, bench, corner)
-    if name not in vals:
-        raise SystemExit(f"datasheet: {bench} at {corner} printed no {name}")
-    return vals[name]
+TRANSISTORS = "transistors: " + CHANNEL
 
 
 def limit_text(row):
@@ -58,8 +51,8 @@ def main():
              "|---|---|---|---|---|"]
     supplies = {c["name"]: c["vdd"] for c in limits["corner"]}
     for c in CORNERS:
-        vt10 = fig("gain", c, "vt_10k_v")
-        lines.append(f"| {c} | {fig('gain', c, 'vcm_v'):.3f} | {fig('gain', c, 'out_cm_v'):.3f} | {vt10:.3f} | "
+        vt10 = figure("gain", c, "vt_10k_v")
+        lines.append(f"| {c} | {figure('gain', c, 'vcm_v'):.3f} | {figure('gain', c, 'out_cm_v'):.3f} | {vt10:.3f} | "
                      f"{supplies[c] - vt10:.3f} |")
     parts["pins"] = lines
 
@@ -74,38 +67,12 @@ def main():
             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     body = []
 
-    def corner_row(label, bench, name, unit, row=None, corners=CORNERS, source=TRANSISTORS, nd=3):
-        cells = [fmt(fig(bench, c, name), nd) if c in corners else "-" for c in CORNERS]
-        lim = limit_text(rows.get(row)) if row else "recorded"
-        st = status.get(row, "stretch: gates nothing" if row and rows.get(row, {}).get("stretch") else "recorded")
-        if row and row not in status and not rows.get(row, {}).get("stretch"):
-            raise SystemExit(f"datasheet: row {row} is not in the run's report")
-        body.append(f"| {label} | {lim} | {unit} | " + " | ".join(cells) + f" | {bench} | {source} | {st} |")
-
-    corner_row("Midband gain at 1 kHz, cutoff at 10 kHz", "gain", "gain_db", "dB", "gain", nd=4)
-    corner_row("High-pass corner", "gain", "hp_hz", "Hz")
-    corner_row("Input-referred noise, 10 Hz to 10 kHz, electrodes included", "noise", "vn_uvrms", "uVrms", "noise")
-    corner_row("Input-referred noise at typical (stretch)", "noise", "vn_uvrms", "uVrms", "noise_stretch", corners=["tt"])
-    corner_row("Lowest cutoff within the Vtune span (vt_lo)", "tune", "fc_min_khz", "kHz", "tune_low")
-    corner_row("Highest cutoff within the Vtune span (vt_hi)", "tune", "fc_max_khz", "kHz", "tune_high")
-    corner_row("THD, 0.5 Vpp differential output, 1 kHz, cutoff at 10 kHz", "thd", "thd_db", "dB", "thd")
-    corner_row("Largest source-body voltage of a body-driven device, THD run", "thd", "vsb_max_v", "V", "vsb")
-    corner_row("THD, 0.8 Vpp differential output (stretch)", "thd08", "thd_db", "dB", "thd_stretch", corners=["tt"])
-    corner_row("Supply power, worst of the Vtune span", "power", "power_uw", "uW", "power", corners=["tt"])
-    for name, label in [("pm_preamp", "Phase margin, preamplifier loop"),
-                        ("pm_preamp_cm", "Phase margin, preamplifier CMFB"),
-                        ("pm_reg", "Phase margin, OTA regulation loops (worst)"),
-                        ("pm_ota_cm", "Phase margin, biquad CM loops (worst)"),
-                        ("pm_bias", "Phase margin, bias block's vcm loop")]:
-        corner_row(label + ", worst of vt_lo, 10 kHz, vt_hi", "stab", name + "_deg", "deg", name)
-    corner_row("Start-up from a 10 us supply ramp", "startup", "settle_ms", "ms", "startup")
-    corner_row("1 kHz gain after start-up, summing nodes where start-up leaves them", "startup", "gain_startup_db", "dB", nd=4)
-    corner_row("Summing nodes' common mode after start-up, from the operating point", "startup", "sum_cm_mv", "mV")
-    corner_row("Recovery from a 20 mV, 10 ms electrode overload (project row)", "overload", "recover_ms", "ms", "overload")
-    corner_row("Slow excursion of the output after the overload (within 300 ms)", "overload", "out_slow_mv", "mV")
-    corner_row("Largest source-body voltage during the overload (not operation)", "overload", "vsb_max_v", "V")
-    corner_row("Model's cutoff against the transistors' (worst of three vt)", "model", "fc_err_pct", "%", "model_fc",
-               source=MODEL)
+    stretch = {name for name, r in rows.items() if r.get("stretch")}
+    for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
+        cells = [fmt(figure(bench, c, name), nd) if c in corners else "-" for c in CORNERS]
+        source = "transistors: " + netlist if netlist == CHANNEL else netlist
+        body.append(f"| {label} | {limit_text(rows.get(row))} | {unit} | " + " | ".join(cells)
+                    + f" | {bench} | {source} | {row_status(row, status, stretch)} |")
 
     th = sample_figures("thd")
     cm = sample_figures("cmrr")

@@ -35,6 +35,15 @@ def read(path, pattern):
     return found
 
 
+def finish(fig, ax, title, name, **grid):
+    """Title, grid, legend, and the PNG in doc/plots."""
+    ax.set_title(title, fontsize=10)
+    ax.grid(True, lw=0.3, **grid)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / name)
+
+
 def table(path):
     """Rows of numbers of a wrdata file; blocks restart where the first column falls."""
     if not path.exists():
@@ -62,11 +71,7 @@ def main():
     ax.axhspan(5, 10, color="0.9", zorder=0, label="5 to 10 kHz")
     ax.set_xlabel("vt = vdd - vtune (V)")
     ax.set_ylabel("-3 dB frequency (kHz)")
-    ax.set_title("Cirtri: cutoff over the Vtune span (tune bench)", fontsize=10)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "tune.png")
+    finish(fig, ax, "Cirtri: cutoff over the Vtune span (tune bench)", "tune.png")
 
     keys = [("vn_preamp_ota_uvrms", "preamp OTA"), ("vn_biquad_uvrms", "biquad"),
             ("vn_electrodes_uvrms", "electrodes")]
@@ -78,11 +83,7 @@ def main():
         ax.bar([j + (i - 1) * width for j in range(len(CORNERS))], vals, width, label=label)
     ax.set_xticks(range(len(CORNERS)), CORNERS)
     ax.set_ylabel("uVrms, 10 Hz to 10 kHz, input-referred")
-    ax.set_title("Cirtri: noise shares at the 10 kHz setting (noise bench)", fontsize=10)
-    ax.grid(True, axis="y", lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "noise.png")
+    finish(fig, ax, "Cirtri: noise shares at the 10 kHz setting (noise bench)", "noise.png", axis="y")
 
     pts = read(RUN / "spec/tune/tt/run.log", POINT)
     curves = table(RUN / "spec/tune/tt/tune_response.txt")
@@ -94,11 +95,7 @@ def main():
     ax.set_ylim(0, 45)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
-    ax.set_title("Cirtri: response over the Vtune span, tt (tune bench)", fontsize=10)
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "response.png")
+    finish(fig, ax, "Cirtri: response over the Vtune span, tt (tune bench)", "response.png", which="both")
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for c in CORNERS:
@@ -106,11 +103,7 @@ def main():
         ax.loglog([p[0] for p in cur], [p[1] * 1e9 for p in cur], lw=1, label=c)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (nV/rtHz)")
-    ax.set_title("Cirtri: input noise density, 10 kHz setting (noise bench)", fontsize=10)
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "noise_density.png")
+    finish(fig, ax, "Cirtri: input noise density, 10 kHz setting (noise bench)", "noise_density.png", which="both")
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     width = 0.16
@@ -120,11 +113,7 @@ def main():
     ax.set_xlabel("harmonic of 1 kHz")
     ax.set_ylabel("dBc")
     ax.set_ylim(-160, 0)
-    ax.set_title("Cirtri: output harmonics, 0.5 Vpp at 1 kHz (thd bench)", fontsize=10)
-    ax.grid(True, axis="y", lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "thd_spectrum.png")
+    finish(fig, ax, "Cirtri: output harmonics, 0.5 Vpp at 1 kHz (thd bench)", "thd_spectrum.png", axis="y")
 
 
 if __name__ == "__main__":

@@ -46,6 +46,14 @@ def figures_of(run, bench, where):
     return out
 
 
+def figure(bench, where, name):
+    """One figure of one run of the channel; one the bench did not print is an error."""
+    vals = figures(bench, where)
+    if name not in vals:
+        raise SystemExit(f"results: {bench} at {where} printed no {name}")
+    return vals[name]
+
+
 def sample_figures(bench):
     """The figures of every fixed-seed mismatch sample of one channel bench; none is an error."""
     samples = sorted((RUN / "spec" / bench).glob("tt_sample_*"))
@@ -56,6 +64,52 @@ def sample_figures(bench):
 
 def fmt(v, nd=3):
     return f"{v:.{nd}g}" if abs(v) < 1e4 else f"{v:.0f}"
+
+
+# The per-corner figures of the channel's whole run, shared by this table and the datasheet's
+# (tools/datasheet.py): (label, bench, figure, unit, row or None for a recorded figure, corners,
+# significant digits, what was simulated).
+MODEL = "model/cirtri.sv against " + CHANNEL
+PER_CORNER = [
+    ("Midband gain at 1 kHz, fc at 10 kHz", "gain", "gain_db", "dB", "gain", CORNERS, 4, CHANNEL),
+    ("Input-referred noise 10 Hz-10 kHz, electrodes included", "noise", "vn_uvrms", "uVrms", "noise", CORNERS, 3, CHANNEL),
+    ("Input-referred noise at typical (stretch)", "noise", "vn_uvrms", "uVrms", "noise_stretch", ["tt"], 3, CHANNEL),
+    ("Lowest fc in the span (vt_lo)", "tune", "fc_min_khz", "kHz", "tune_low", CORNERS, 3, CHANNEL),
+    ("Highest fc in the span (vt_hi)", "tune", "fc_max_khz", "kHz", "tune_high", CORNERS, 3, CHANNEL),
+    ("THD, 0.5 Vpp out, 1 kHz", "thd", "thd_db", "dB", "thd", CORNERS, 3, CHANNEL),
+    ("THD of the preamplifier alone, same run", "thd", "thd_pre_db", "dB", None, CORNERS, 3, CHANNEL),
+    ("Largest Vsb of a body-driven device", "thd", "vsb_max_v", "V", "vsb", CORNERS, 3, CHANNEL),
+    ("Output of the THD run (0.5 Vpp within 1%)", "thd", "out_vpp", "Vpp", None, CORNERS, 3, CHANNEL),
+    ("THD, 0.8 Vpp out, 1 kHz (stretch)", "thd08", "thd_db", "dB", "thd_stretch", ["tt"], 3, CHANNEL),
+    ("Output of the stretch THD run (0.8 Vpp within 1%)", "thd08", "out_vpp", "Vpp", None, ["tt"], 3, CHANNEL),
+    ("Supply power (worst over the span)", "power", "power_uw", "uW", "power", ["tt"], 3, CHANNEL),
+] + [(label + ", worst of vt_lo, 10 kHz, vt_hi", "stab", name + "_deg", "deg", name, CORNERS, 3, CHANNEL)
+     for name, label in [("pm_preamp", "Phase margin, preamplifier loop"),
+                         ("pm_preamp_cm", "Phase margin, preamplifier CMFB"),
+                         ("pm_reg", "Phase margin, regulation loops (worst)"),
+                         ("pm_ota_cm", "Phase margin, biquad CM loops (worst)"),
+                         ("pm_bias", "Phase margin, bias block's vcm loop")]] + [
+    ("Start-up from a 10 us supply ramp", "startup", "settle_ms", "ms", "startup", CORNERS, 3, CHANNEL),
+    ("1 kHz gain after start-up (summing nodes where start-up leaves them)", "startup", "gain_startup_db", "dB", None, CORNERS, 4, CHANNEL),
+    ("Summing nodes' common mode after start-up, from the operating point", "startup", "sum_cm_mv", "mV", None, CORNERS, 3, CHANNEL),
+    ("Recovery from a 20 mV, 10 ms electrode pulse (project row)", "overload", "recover_ms", "ms", "overload", CORNERS, 3, CHANNEL),
+    ("Slow excursion of the output after the overload pulse", "overload", "out_slow_mv", "mV", None, CORNERS, 3, CHANNEL),
+    ("Largest Vsb during the overload pulse and its recovery", "overload", "vsb_max_v", "V", None, CORNERS, 3, CHANNEL),
+    ("Model's cutoff against the transistors' (worst of three vt)", "model", "fc_err_pct", "%", "model_fc", CORNERS, 3, MODEL),
+    ("vcm (the output common mode, for the ADC)", "gain", "vcm_v", "V", None, CORNERS, 3, CHANNEL),
+    ("High-pass corner", "gain", "hp_hz", "Hz", None, CORNERS, 3, CHANNEL),
+]
+
+
+def row_status(row, status, stretch):
+    """signoff's status of a row in the run, 'recorded' for a figure no row judges."""
+    if row is None:
+        return "recorded"
+    if row in status:
+        return status[row]
+    if row in stretch:
+        return "stretch: gates nothing"
+    raise SystemExit(f"results: row {row} is neither in the run's report nor a stretch row")
 
 
 def check_inputs(report, where):
@@ -78,30 +132,10 @@ def main():
     verdict = report["verdict"]
     rows = []
 
-    def per_corner(bench, name, unit, label, row=None, nd=3, corners=CORNERS, netlist=CHANNEL):
-        vals = {c: figures(bench, c)[name] for c in corners}
-        cells = ", ".join(f"{fmt(vals[c], nd)} ({c})" for c in corners)
-        if row is None:
-            st = "recorded"
-        elif row in status:
-            st = status[row]
-        elif row in stretch:
-            st = "stretch: gates nothing"
-        else:
-            raise SystemExit(f"results: row {row} is neither in the run's report nor a stretch row")
-        rows.append((label, cells, unit, f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}", netlist, st))
-        return vals
-
-    per_corner("gain", "gain_db", "dB", "Midband gain at 1 kHz, fc at 10 kHz", "gain", nd=4)
-    per_corner("noise", "vn_uvrms", "uVrms", "Input-referred noise 10 Hz-10 kHz", "noise")
-    per_corner("tune", "fc_min_khz", "kHz", "Lowest fc in the span", "tune_low")
-    per_corner("tune", "fc_max_khz", "kHz", "Highest fc in the span", "tune_high")
-    per_corner("thd", "thd_db", "dB", "THD, 0.5 Vpp out, 1 kHz", "thd")
-    per_corner("thd", "thd_pre_db", "dB", "THD of the preamplifier alone, same run")
-    per_corner("thd", "vsb_max_v", "V", "Largest Vsb of a body-driven device", "vsb")
-    per_corner("thd", "out_vpp", "Vpp", "Output of the THD run (0.5 Vpp within 1%)")
-    per_corner("thd08", "thd_db", "dB", "THD, 0.8 Vpp out, 1 kHz (stretch)", "thd_stretch", corners=["tt"])
-    per_corner("thd08", "out_vpp", "Vpp", "Output of the stretch THD run (0.8 Vpp within 1%)", corners=["tt"])
+    for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
+        cells = ", ".join(f"{fmt(figure(bench, c, name), nd)} ({c})" for c in corners)
+        where = f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}"
+        rows.append((label, cells, unit, where, netlist, row_status(row, status, stretch)))
     th = sample_figures("thd")
     rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
                  "dB", "thd, tt, fixed seeds", CHANNEL, status.get("thd_mismatch", "-")))
@@ -121,23 +155,6 @@ def main():
                  "mV", "cmrr, tt, fixed seeds", CHANNEL, status.get("cm_mismatch", "-")))
     rows.append(("Largest Vsb at rest, worst sample", fmt(max(f["vsb_rest_max_v"] for f in cm)),
                  "V", "cmrr, tt, fixed seeds", CHANNEL, "recorded"))
-    per_corner("power", "power_uw", "uW", "Supply power (worst over the span)", "power", corners=["tt"])
-    for name, label in [("pm_preamp", "Phase margin, preamplifier loop"),
-                        ("pm_preamp_cm", "Phase margin, preamplifier CMFB"),
-                        ("pm_reg", "Phase margin, regulation loops (worst)"),
-                        ("pm_ota_cm", "Phase margin, biquad CM loops (worst)"),
-                        ("pm_bias", "Phase margin, bias block's vcm loop")]:
-        per_corner("stab", name + "_deg", "deg", label, name)
-    per_corner("startup", "settle_ms", "ms", "Start-up from a 10 us supply ramp", "startup")
-    per_corner("startup", "gain_startup_db", "dB", "1 kHz gain after start-up (summing nodes where start-up leaves them)", nd=4)
-    per_corner("startup", "sum_cm_mv", "mV", "Summing nodes' common mode after start-up, from the operating point")
-    per_corner("overload", "recover_ms", "ms", "Recovery from a 20 mV, 10 ms electrode pulse (project row)", "overload")
-    per_corner("overload", "out_slow_mv", "mV", "Slow excursion of the output after the overload pulse")
-    per_corner("overload", "vsb_max_v", "V", "Largest Vsb during the overload pulse and its recovery")
-    per_corner("model", "fc_err_pct", "%", "Model's cutoff against the transistors' (worst of three vt)", "model_fc",
-               netlist="model/cirtri.sv against " + CHANNEL)
-    per_corner("gain", "vcm_v", "V", "vcm (the output common mode, for the ADC)")
-    per_corner("gain", "hp_hz", "Hz", "High-pass corner")
 
     ota = json.loads((OTA_RUN / "report.json").read_text())
     check_inputs(ota, "build/signoff/bdota")
