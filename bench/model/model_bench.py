@@ -158,14 +158,15 @@ def main():
         fchar.append(f)
         kb = values["gm"] / bd[f"bd_ggate_{k}"]                         # K = gm / (beta Vsd)
         v0 = bd[f"bd_isink_{k}"] / bd[f"bd_ggate_{k}"] + (1 + kb) * vts[k - 1] / 2  # I = beta (V0 - n Vsd/2) Vsd, n = 1 + K
-        c3, h3 = ex.harmonic_c3(ex.read_table(path(f"bd_curve_{k}"), 2, 25), 0.25, f"bd_curve_{k}")
+        curve = ex.read_table(path(f"bd_curve_{k}"), 2, 25)
+        c3, h3 = ex.harmonic_c3(curve, 0.25, f"bd_curve_{k}")
         theta = ex.theta_from_c3(c3, kb, v0, f"theta at vt_{k}")
         # the common-mode term (note model-thd-gap): the CMFB's square law and gm's slope in input CM
         kq = ex.cmfb_square(ex.read_table(path(f"bd_cmo_{k}"), 2, 25), bd[f"bd_cmo0_{k}"], bd[f"bd_cmoa_{k}"],
                             0.2, f"bd_cmo_{k}")
         kc = ex.cm_gain_slope(ex.read_table(path(f"bd_curve_p_{k}"), 2, 25),
                               ex.read_table(path(f"bd_curve_m_{k}"), 2, 25),
-                              ex.read_table(path(f"bd_curve_{k}"), 2, 25), 0.02, 0.25, f"bd_curve_p/m_{k}")
+                              curve, 0.02, 0.25, f"bd_curve_p/m_{k}")
         hd3.append(h3)
         points.append(dict(values, vt=vts[k - 1], theta=theta, k=kb, v0=v0, kq=kq, kc=kc))
     params_path = path("cirtri_params.txt")
