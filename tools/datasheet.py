@@ -61,7 +61,7 @@ def main():
                             capture_output=True, text=True, check=True).stdout.strip()
     head = ["Made by `python3 tools/datasheet.py` from a whole `signoff run signoff/cirtri.toml` (verdict: "
             f"{verdict}) of the sources at commit {commit} (make test; the run's inputs are checked against the "
-            "tree); each bench's log under build/signoff/cirtri/spec/BENCH/CORNER. Source: {TRANSISTORS}, "
+            "tree); each bench's log under build/signoff/cirtri/spec/BENCH/CORNER. Source: " + TRANSISTORS + ", "
             "unless the row says model. Status is signoff's for the row.", "",
             "| figure | limit | unit | " + " | ".join(CORNERS) + " | bench | source | status |",
             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
