@@ -47,15 +47,27 @@ import klayout.db as db
 DEVICES = [
     # name    kind  W     L   nf  d      g      s      b      row
     # core in common centroid: M1 halves outside, M2 halves next, M14/M13 in the middle, each in a
-    # well piece of its own body net (bn or bp), shorted dummies at both ends, tied to bn
-    ("XD1",  "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/1"),
+    # well piece of its own body net (bn or bp) between two shorted dummies tied to that net, so every
+    # matched device has the same well width, the same well-edge distances and the same poly on both
+    # sides (design review L1)
+    ("XD1a", "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/1"),
     ("XM1a", "p",   2,    8,  1, "d1",  "vg",  "vdd", "bn",  "cc/1"),
+    ("XD1b", "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/1"),
+    ("XD2a", "pd",  2,    8,  1, "bp",  "bp",  "bp",  "bp",  "cc/2"),
     ("XM2a", "p",   2,    8,  1, "d2",  "vg",  "vdd", "bp",  "cc/2"),
+    ("XD2b", "pd",  2,    8,  1, "bp",  "bp",  "bp",  "bp",  "cc/2"),
+    ("XD3a", "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/3"),
     ("XM14", "p",   2,    8,  1, "d3",  "vgf", "vdd", "bn",  "cc/3"),
+    ("XD3b", "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/3"),
+    ("XD4a", "pd",  2,    8,  1, "bp",  "bp",  "bp",  "bp",  "cc/4"),
     ("XM13", "p",   2,    8,  1, "d3",  "vgf", "vdd", "bp",  "cc/4"),
+    ("XD4b", "pd",  2,    8,  1, "bp",  "bp",  "bp",  "bp",  "cc/4"),
+    ("XD5a", "pd",  2,    8,  1, "bp",  "bp",  "bp",  "bp",  "cc/5"),
     ("XM2b", "p",   2,    8,  1, "d2",  "vg",  "vdd", "bp",  "cc/5"),
+    ("XD5b", "pd",  2,    8,  1, "bp",  "bp",  "bp",  "bp",  "cc/5"),
+    ("XD6a", "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/6"),
     ("XM1b", "p",   2,    8,  1, "d1",  "vg",  "vdd", "bn",  "cc/6"),
-    ("XD2",  "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/6"),
+    ("XD6b", "pd",  2,    8,  1, "bn",  "bn",  "bn",  "bn",  "cc/6"),
     # level shifters (body = source = bn, bp) and the lvt cascodes, each in a well of its own
     # source (d1, d2, d3): beside the pair, so they share its bn, bp and d1..d3 tracks
     ("XLn",  "pl",  2,    4,  1, "vss", "inn", "bn",  "bn",  "cc/7"),
@@ -91,7 +103,10 @@ DEVICES = [
     ("XM26", "pl",  4,    8,  1, "n28", "vb",  "s1r", "vdd", "p3"),
     ("XM25", "pl",  0.5,  16, 1, "s1r", "outn", "vdd", "vdd", "p3"),
     ("XM24", "pl",  0.5,  16, 1, "s1r", "outp", "vdd", "vdd", "p3"),
-    # reference mirror, drawn as the sense mirror one row down (same x: a gradient moves both alike)
+    # reference mirror, drawn as the sense mirror one row down and, like it, flush with the trunk field;
+    # row m9 has no XM34, so its devices stand one XM34 pitch right of their m8 counterparts (XM29's
+    # gate 17.28 um right of XM28's, as this script places them): a horizontal gradient reaches the two
+    # mirrors unequally (design review L1)
     ("XM31a", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
     ("XM31b", "n",  1.5,  20, 1, "vgf", "n29", "vss", "vss", "m9"),
     ("XM29", "n",   1.5,  20, 1, "n29", "n29", "vss", "vss", "m9"),
