@@ -32,3 +32,18 @@ decks run with scale 1e-6).
   100 um a branch, each loop-break join 20 um (biquad_open). A net that a loop-break pair splits
   carries its load on one side only, so the joined and the opened views carry the same. bdota carries
   none: it is the drawn core (layout/bdota.py), and its extraction gives its wiring.
+
+## tune_dac (auto mode's DAC)
+The 1.0 uA that the bias block's sink draws out of `ib` flows from vdd through one chain of
+res_high_po_5p73 resistors, nine bit cells and a fixed offset resistor, and vtr is the chain's foot. vtr
+is loaded by gates only (the regulation amplifiers of the five bdota), so vt = vdd - v(vtr) = ib R(code)
+and the cell draws nothing from vdd but ib. An lvt NMOS cascode carries the chain's current on into the
+`ib` pin, so the sink's drain stays off vtr.
+
+Bit cell k has two paths in parallel: switch A, the base resistor and 2^k LSB of body, or switch B and
+the base resistor alone. Exactly one conducts, so a bit's weight is a length of resistor body only: the
+two switches (same size, same source, deep triode at 1 uA) and the two pairs of contacts cancel in the
+difference, and corners and temperature scale every weight by the same sheet factor. The only steps
+that can fall to zero are the carries, the worst at mid-code (255 to 256). By the kit's Pelgrom figure
+for this resistor the carry's sigma is about 0.16 LSB, so the DAC stays monotonic to about 6 sigma
+(design review W7). The LSB is 5.3135 um of the 5.73 um wide resistor, 300 ohm.
