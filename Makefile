@@ -1,11 +1,11 @@
 # Cirtri: the acquisition channel's jobs. Every simulation goes through signoff (see README).
-#   make sim    the main job: every bench of the channel once at typical, one table (draws bdota first)
+#   make sim    the main job: every bench of the channel once at typical, auto mode included, one table (draws bdota first)
 #   make test   the model's tests (make model-test), then signoff run, whole, on each configuration in
 #               signoff/, then the pending list
 #   make gds    layout/bdota.py draws build/gds/bdota.gds (make test draws it first)
 #   make model-records   records of the model too long for CI (doc/records/)
 SHELL := /bin/bash
-BENCHES := gain noise tune thd thd08 cmrr power stab startup overload model
+BENCHES := gain noise tune thd thd08 cmrr power stab startup overload model tune_dac tune_cmp tune_sc autotune
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3

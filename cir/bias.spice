@@ -109,3 +109,24 @@ Cw_xt xt vss 10f
 .subckt bias iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd vss
 Xo iref ib_pre ib_f1 ib_f2 ib_f3 ib_f4 vcm vdd vss o1 o1 bias_open
 .ends bias
+
+* bias_tune: the auto-mode loop's branches (Cirtri architecture, Automatic tuning), 1.0 uA each into the
+* replica bdota (ib_rep, through its NMOS footer), the DAC (ib_dac) and the SC cell (ib_sc). Each is the
+* same composite as the outputs above (two W=2 L=16 units under a low-Vt cascode, gates on the master's
+* iref node), so each copies iref with the master's Vds. Only cirtri_auto instantiates it: the manual
+* top has no such branches and draws nothing for them. Its iref pin is the bias block's iref net.
+.subckt bias_tune iref ib_rep ib_dac ib_sc vss
+XMra xrep iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrb xrep iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrc ib_rep iref xrep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMda xdac iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdb xdac iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdc ib_dac iref xdac vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsa xsc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsb xsc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsc ib_sc iref xsc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* estimated wire loads (cir/README.md: a net inside the block, 100 um, 10 fF)
+Cw_xrep xrep vss 10f
+Cw_xdac xdac vss 10f
+Cw_xsc xsc vss 10f
+.ends bias_tune

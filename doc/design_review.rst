@@ -3,7 +3,8 @@ Cirtri design review table
 
 One row for each finding of the design reviews: the review of the plan (Cirtri design review, R1 to
 R10), the second review of the plan (filed as an issue: three cases, S1 to S3) and the review of the
-first cut (Cirtri design review, "Review of the first cut", V1 to V7). Each row gives the failing case,
+first cut (Cirtri design review, "Review of the first cut", V1 to V7) and the review of the drawn OTA
+(Cirtri design review, "Review of the drawn OTA", L1). Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it with its result now.
 
 Severity: **high**, a row of the specification fails or the channel does not work in that case;
@@ -185,3 +186,15 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        input common-mode range in the preamplifier would serve, not made here
      - Row startup at every corner: 0.092 to 0.143 ms; gain after start-up 39.749 to 40.000 dB;
        summing nodes' common mode -206.9 to +229.8 mV from the operating point (whole run)
+   * - L1
+     - The drawn OTA's matched row was common centroid but not symmetric in its surroundings: dummies
+       stood only beside M1's halves and the wells differed in width, so M1, M2, M13 and M14 saw
+       different well edges and neighbouring poly (a systematic offset that the kit's models, without
+       well-proximity terms, do not show); a comment placed the reference mirror at the sense mirror's x
+     - medium
+     - layout/bdota.py draws every matched device of the core row between two shorted dummies, each in a
+       well of its own of equal width and edge distance; the comment gives the mirrors' true 17.28 um
+       spacing (note bdota-layout-dummies)
+     - signoff/bdota.toml: DRC and LVS pass, extraction and the gm row rerun on the drawn cell; every
+       channel row rerun on its extraction (whole run at a9232a6; bdota area 59623 um^2); the layout
+       picture doc/plots/bdota_layout.png (make layout-plot)

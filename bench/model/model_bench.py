@@ -58,7 +58,7 @@ def env(name):
     return value
 
 
-def inline(path, seen=()):
+def inline(path, seen=(), cells=CELLS):
     """The lines of a project deck file with its .include'd project files read in, $ROOT made the
     project's root, and the listed cells' own definitions left out (the netlist holds them)."""
     if path in seen:
@@ -76,13 +76,13 @@ def inline(path, seen=()):
             if first == ".ends":
                 skip = None
             continue
-        if first == ".subckt" and len(words) > 1 and words[1].lower() in CELLS:
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in cells:
             skip = words[1]
             continue
         if first in (".include", ".inc"):
             name = words[1].strip("'\"")
             other = name if os.path.isabs(name) else os.path.join(os.path.dirname(path), name)
-            out += [f"* ---- {os.path.relpath(other, ROOT)} ----"] + inline(other, seen + (path,))
+            out += [f"* ---- {os.path.relpath(other, ROOT)} ----"] + inline(other, seen + (path,), cells)
             continue
         if first == ".end":
             continue
@@ -90,9 +90,9 @@ def inline(path, seen=()):
     return out
 
 
-def run_deck(template, params, folder, header, netlist, name):
+def run_deck(template, params, folder, header, netlist, name, cells=CELLS):
     """Write the deck NAME.sp in folder and run it; return its log's text."""
-    lines = inline(os.path.join(ROOT, template))
+    lines = inline(os.path.join(ROOT, template), (), cells)
     title = lines[0]
     deck = [title, f'.include "{header}"', f'.include "{netlist}"']
     deck += [f".param {key}={value:.10g}" for key, value in params.items()]

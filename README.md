@@ -8,6 +8,9 @@ its core, the body-driven OTA, is drawn by a klayout.db script, and every channe
 OTA as extracted from its layout in all four positions. It is judged by the project's sign-off tool
 over five corners and a fixed-seed mismatch run. The digital team's view is a real-number
 SystemVerilog model (model/), whose parameters come from block simulations that the same run makes.
+In auto mode (cirtri_auto) a master-slave loop sets vtune itself, so that the cutoff is fclk/100: a
+fifth bdota, the replica, is held against a switched capacitor clocked at fclk, and the controller
+tunectl (rtl/, synthesisable SystemVerilog) moves a 9-bit DAC until the two agree.
 
 **Datasheet: [doc/datasheet.md](doc/datasheet.md)** (pins, operating conditions, every figure with its
 source, corner and run, area, what was not simulated, plots).
@@ -20,6 +23,13 @@ source, corner and run, area, what was not simulated, plots).
                  Cf || pseudo-R         |            C1 on n1, C2 on out
                                  vcm ---+-------------- vcm -------- vtune (pin, vt = vdd - vtune)
  iref --> bias: mirror tree + vcm generator --> ib_pre, ib_f1..ib_f4, vcm
+
+ auto mode (cirtri_auto): vtune comes from the loop's DAC instead of the pin
+ clk_ref --> tunectl (rtl/tunectl.sv) --code[8:0]--> tune_dac --vtr--+--> biquad vtune (4 x bdota)
+               ^ dec   | sc_clk chop dvinv park rep_en rst_int      +--> replica bdota vtune
+               |       v cmp_clk
+          tune_cmp <-- integrator <-- chopper <-- replica <-- chopper <-- dv pair (tune_sc)
+                           ^-- Cs = 1.777 pF per side, switched at fclk from the same dv
 ```
 
 ## Results
@@ -110,6 +120,44 @@ architecture's budgets.
 Vtune is referenced to vdd: the filter's cutoff follows vt = vdd - vtune, which is the triode pairs'
 source-drain voltage; the span vt = 0.04 to 0.24 V, locked as corner parameters, holds at every supply
 and corner.
+
+## Auto mode
+
+cirtri_auto (cir/cirtri_auto.spice) is the channel with its tuning loop, tune_loop: the bias block's
+three loop branches (bias_tune), the replica bdota asleep through NMOS footers on its vss and its ib
+sink, tune_sc (dv pair, choppers, Cs, active integrator, reset, non-overlap phases, clock-loss
+one-shot), tune_cmp and tune_dac. Every digital input of a tune_* cell enters through an inverter pair
+of its own. The logic, tunectl, is outside the netlist: the autotune bench runs it in ngspice through
+d_cosim (Icarus).
+
+| cirtri_auto pin | direction | meaning |
+|---|---|---|
+| elp, eln | in | electrodes, as cirtri |
+| outp, outn | out | to the ADC, as cirtri |
+| iref | in | 1.0 uA reference, as cirtri |
+| sc_clk, chop, dvinv, park, rep_en, rst_int, cmp_clk | in | from tunectl, 0 or vdd |
+| b0 .. b8 | in | the DAC code from tunectl, b0 the LSB |
+| dec | out | the comparator's decision to tunectl: high when the replica's gm exceeds Cs fclk |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+| tunectl port | direction | meaning |
+|---|---|---|
+| clk | in | clk_ref, 1 MHz (10 kHz) or 0.5 MHz (5 kHz) |
+| rst_n | in | asynchronous reset, active low; the code is held at mid-span (256) |
+| cal | in | a rising edge while tracking starts a fine recalibration of the last four bits |
+| interval[15:0] | in | tracking sleep in clk periods, 0 for the default 4096 |
+| dec | in | from tune_cmp |
+| sc_clk, chop, dvinv, park, rep_en, rst_int, cmp_clk | out | to tune_sc and tune_cmp |
+| code[8:0] | out | to tune_dac |
+| locked | out | high once an approximation has ended inside the code span |
+| clamped | out | high while the decisions push against a clamp (locked is then low) |
+
+After rst_n tunectl wakes the replica, runs a successive approximation from mid-span and then tracks:
+every interval it wakes the loop, measures once and moves the code by at most one step. A measurement
+is two integrations with dv inverted between them, which removes the comparator's offset. Each
+integration chops the replica at its half, so its own offset integrates to zero, and parks the
+replica's output for one period at the swap while sc_clk is held, so the swap's transient reaches
+neither side of the balance.
 
 ## Set-up and the two commands
 
