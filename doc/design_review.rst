@@ -3,8 +3,9 @@ Cirtri design review table
 
 One row for each finding of the design reviews: the review of the plan (Cirtri design review, R1 to
 R10), the second review of the plan (filed as an issue: three cases, S1 to S3) and the review of the
-first cut (Cirtri design review, "Review of the first cut", V1 to V7) and the review of the drawn OTA
-(Cirtri design review, "Review of the drawn OTA", L1). Each row gives the failing case,
+first cut (Cirtri design review, "Review of the first cut", V1 to V7) the review of the drawn OTA
+(Cirtri design review, "Review of the drawn OTA", L1) and the review of the auto-mode plan (Cirtri design
+review, "Review of the auto-mode plan", W1 to W8, auto mode brought up at tt so far). Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it with its result now.
 
 Severity: **high**, a row of the specification fails or the channel does not work in that case;
@@ -198,3 +199,57 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - signoff/bdota.toml: DRC and LVS pass, extraction and the gm row rerun on the drawn cell; every
        channel row rerun on its extraction (whole run at a9232a6; bdota area 59623 um^2); the layout
        picture doc/plots/bdota_layout.png (make layout-plot)
+   * - W1
+     - Offsets set the dead band: inverting dv flips the error but not the replica's or the comparator's
+       offset, so the code rests anywhere within 3 to 6% at 10 kHz
+     - high
+     - The replica is chopped inside each integration (inputs and outputs swapped together, parked for a
+       period at the swap); a measurement is two integrations with dv inverted, which removes the
+       comparator's offset (rtl/tunectl.sv, cir/tune_sc.spice)
+     - Not yet run under mismatch: signoff/pending auto_mismatch. At tt the approximation's last trials
+       read +0.35 and -0.61 mV at the two polarities (autotune bench, signoff sim at tt)
+   * - W2
+     - A passive integrator does not integrate: Cs empties onto the replica's outputs
+     - high
+     - An active integrator in tune_sc (virtual grounds, Ci = 0.985 pF a side, one CMFB owning its
+       outputs); the strobe ends a phase 2
+     - autotune bench prints the integrator at every strobe (it turns sign across the balance: -161.5 /
+       +164.9 mV at code 256, +0.35 / -0.61 mV at 373); rows sc_sign (tune_sc bench) at tt
+   * - W3
+     - The replica and Cs see different dv (a 1 uA dv pair sags in each phase 1): fc 9 to 11% high
+     - high
+     - 22 pF across the dv pair, the replica's path taken apart from Cs's; the chop swap parked, so the
+       replica's turn-round reaches neither side (note autotune-chop-transient)
+     - Row sc_dv at tt (tune_sc bench): 0.068%; autotune bench prints dv_mean_mv against dv_cs_mv (Cs's
+       charge per period, which also holds the virtual grounds' gap, note tune-sc-vg-gm-error)
+   * - W4
+     - The autotune run does not fit the CPU budget
+     - medium
+     - tunectl's interval is a port; the bench runs short waits (NH = 4, T_DAC = 4), the loop alone with
+       vtr loaded by the filter OTAs' vtune capacitance, ngspice's default trtol (note autotune-cpu)
+     - autotune bench at tt: 283 CPU-s against the 240 of the budget (signoff/pending auto_cpu)
+   * - W5
+     - Cutting the replica's ib alone forward-biases its wells
+     - high
+     - NMOS footers on the replica's vss and ib sink (cir/cirtri_auto.spice); its inputs held at vdd
+       until tune_sc is ready (note tune-sc-wake-vsb)
+     - tune_sc bench at tt on the extracted replica: Vsb 0.149 V asleep, 0.779 V waking, over the 0.4 V
+       limit (signoff/pending auto_vsb)
+   * - W6
+     - Cs as one filter unit is 2.3% large
+     - medium
+     - Cs = 30 x 29.32 um, 1.777 pF, bottom plate on the unswitched side (cir/tune_sc.spice)
+     - Row auto_fc10 at tt (autotune bench): 4.68% against 5%
+   * - W7
+     - A 1 mV DAC step is 1.6% of gm at the 5 kHz setting
+     - medium
+     - A 9-bit DAC, 0.30 mV a step at tt (cir/tune_dac.spice)
+     - Row dac_monotonic at every corner (tune_dac bench); at tt one step moves fc by 0.166%
+       (autotune bench, step_pct); the step at every corner and at 5 kHz: signoff/pending auto_corners
+   * - W8
+     - Power passes 160 uW while the replica is on; a stopped clock leaves it on; locked is raised at a
+       clamp; a reset code of 0
+     - high
+     - The clock-loss one-shot in tune_sc drops rep_on about 11 us after sc_clk stops; clamped high and
+       locked low at a clamp; reset code mid-span (256)
+     - tune_sc bench at tt: one-shot 11.2 us; the power bench in auto mode: signoff/pending auto_power

@@ -18,3 +18,10 @@ vt_lo, -75 mV at vt_hi with dvinv = 1, and a 2.7% error (2.6 to 2.9% at the othe
 **Still open.** 2.7% remains, and it follows the amplifier's gm over the corners. Closing it needs an
 amplifier whose output current does not come from its input pair's gm (two stages with a small Miller
 capacitor) or an error budget for it in the autotune bench.
+
+**Attempt, not kept.** A chopped two-stage Miller amplifier (first stage 3 uA, second stage 3 uA a side,
+Cc = 0.3 pF with a nulling resistor, the CMFB on the first stage's loads) in place of the one-stage
+amplifier: the tune_sc bench at tt (signoff sim signoff/cirtri.toml tune_sc --corner tt, 44 CPU-s) read
+-29.8 mV at vt_lo and -0.5 / +0.5 mV (dvinv 0 / 1) at vt_hi, so row sc_sign failed, and its loop-gain deck
+found no crossover (its loop break was wrong). The one-stage amplifier stays; the next step is a
+two-stage amplifier brought up first in an .ac deck whose loop break is checked against a known loop.
