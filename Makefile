@@ -5,16 +5,18 @@
 #   make gds    layout/bdota.py draws build/gds/bdota.gds (make test draws it first)
 #   make model-records   records of the model too long for CI (doc/records/)
 SHELL := /bin/bash
-BENCHES := gain noise tune thd thd08 cmrr power stab startup overload model tune_dac tune_cmp tune_sc autotune
+BENCHES := gain noise tune thd thd08 cmrr power stab startup overload model tune_dac tune_cmp tune_sc autotune tunectl tunectl_reset
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 empty :=
 space := $(empty) $(empty)
 
 .PHONY: sim test lock tools results plots model-test model-records
 tools:
-	@for t in ngspice signoff iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@for t in ngspice signoff iverilog vvp yosys openroad klayout; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME) (flow/tunectl.py needs it)" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "no klayout.db in PYTHON_EXE=$(PYTHON_EXE) (layout/bdota.py needs it)" >&2; exit 1; }
 

@@ -101,6 +101,8 @@ the table above.
 | LVS | bdota matches cir/bdota.spice (netgen, through signoff) |
 | extraction | bdota, capacitance only (Magic) |
 | extracted simulation | every channel bench runs the extracted bdota in all four biquad positions (signoff/cirtri.toml), and bdota's own gm row (signoff/bdota.toml) |
+| logic | rtl/tunectl.sv, synthesisable SystemVerilog; its self-checking Icarus bench around a behavioural loop on the model's gm(vt) at the five corners' parameters, and a reset test with every input unknown before rst_n (bench/tunectl/, rows tunectl_logic and tunectl_unknown; fault F4) |
+| logic flow | tunectl through the kit's stock OpenROAD flow on sky130hd (flow/tunectl.py; CORNERS slow and fast, 5% derate), each corner timed alone on the routed design: rows flow_drc, flow_setup, flow_hold, flow_cells; the clock gates' enables are not timed (signoff/pending tunectl_gating) |
 | model | model/cirtri.sv, a real-number model at a 1 us step, its parameters from the blocks alone at the run's corner (model bench, bench/model/); row model_fc at every corner; self-checking Icarus bench and the extraction's tests in `make test`; its THD is the biquad's, 4.8 dB under the channel's at tt (note model-thd-gap) |
 
 Rows not met stand in [signoff/pending](signoff/pending) with their best figure: the project row
@@ -109,7 +111,8 @@ not simulated (the kit's junctions carry no noise in ngspice). Planted faults, e
 tests/faults/ that signoff applies to a copy: F1, a misplaced decimal point in the preamplifier's
 feedback capacitors, caught by the gain row; F2, the damping OTA's input wired to vcm in the biquad,
 caught by model_fc (the model's parameters come from the blocks alone); F3, a via left out of the
-drawn OTA, caught by LVS. Start-up (design review V7) is judged by the channel's function where it
+drawn OTA, caught by LVS; F4, too_high read from the dv-inverted decision in tunectl, caught by the
+logic bench (row tunectl_logic). Start-up (design review V7) is judged by the channel's function where it
 leaves the preamplifier's summing nodes (note startup-summing-nodes); the overload bench (R8) holds the
 channel's recovery after a 20 mV, 10 ms electrode pulse to 10 ms.
 The review table, each finding with its failing case, severity, fix and covering run, is
@@ -162,7 +165,7 @@ neither side of the balance.
 ## Set-up and the two commands
 
 On a fresh machine of the project's kind (ngspice 45, Icarus Verilog, Magic, netgen, KLayout with klayout.db in
-$PYTHON_EXE, the sky130A kit under PDK_ROOT, and `signoff` on PATH, as the machine image has them):
+$PYTHON_EXE, Yosys and OpenROAD with OpenROAD-flow-scripts at FLOW_HOME, the sky130A kit under PDK_ROOT, and `signoff` on PATH, as the machine image has them):
 
     make sim     # the main job: draws bdota, then the channel at typical, every bench once, one table
     make test    # the tests: draws bdota, the model's tests, then signoff run, whole, on each configuration in signoff/; then the pending list
@@ -179,11 +182,13 @@ signed off; SIGNOFF OPEN means that everything still failing is on the pending l
 | path | what |
 |---|---|
 | cir/ | one block a file: bias, preamp, bdota (the body-driven OTA), biquad, cirtri (the top) |
-| bench/ | plain ngspice decks, one for each bench of the specification, overload (design review R8) and bdota_gm (the drawn OTA's own row); bench/lib/ holds their shared drive, span and methods; bench/model/ is the model bench (a command bench: its block decks and the parameter extraction) |
+| bench/ | plain ngspice decks, one for each bench of the specification, overload (design review R8) and bdota_gm (the drawn OTA's own row); bench/tunectl/ the logic's benches in Icarus; bench/autotune/ the auto mode's lock; bench/lib/ holds their shared drive, span and methods; bench/model/ is the model bench (a command bench: its block decks and the parameter extraction) |
 | layout/ | bdota.py, the klayout.db script that draws bdota (`make gds`), and plot.py, its picture (`make layout-plot`) |
 | signoff/ | cirtri.toml (kind models: every row at the locked corners, bdota extracted, faults F1 and F2), the locked limits, pending; bdota.toml (kind analog: the drawn OTA's DRC, LVS, extraction and its gm row, with the layout fault F3) |
 | dev/ | block-level benches used while designing (not run by CI) |
 | model/ | cirtri.sv, the channel's real-number model, and tb_cirtri.sv, its self-checking Icarus bench (model/README.md) |
 | doc/ | datasheet.md, design_review.rst (the review table), notes/ (design failures, choices), records/ (the model's long records, `make model-records`), plots/ |
 | tools/ | results.py, datasheet.py (with area.py) and plots.py, the generators of the table, the datasheet's figures and the plots (run after `make test`); model_records.py, the model's long records |
-| tests/ | model/ (the model's and its extraction's tests, `make model-test`, run by `make test`), cases/ (their inputs), fixtures/, faults/ (F1, F2, F3) |
+| flow/ | tunectl.py and tunectl/ (configuration, SDC, hooks): tunectl through OpenROAD-flow-scripts at FLOW_HOME (flow/README.md) |
+| rtl/ | tunectl.sv, the auto mode's controller, and tunectl_cosim.sv, its wrapper for d_cosim |
+| tests/ | model/ (the model's and its extraction's tests, `make model-test`, run by `make test`), cases/ (their inputs; cases/tunectl/ the model bench's parameter files that the logic bench reads), fixtures/, faults/ (F1 to F4) |
