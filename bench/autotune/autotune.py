@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """autotune: the loop locked with its logic, then the channel's cutoff at the locked code"""
+import bisect
 import os
 import re
 import subprocess
@@ -92,13 +93,8 @@ def crossings(t, v, level, rising=True):
 
 
 def at(t, v, x):
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
+    hi = min(max(bisect.bisect_right(t, x), 1), len(t) - 1)
+    lo = hi - 1
     if t[hi] == t[lo]:
         return v[lo]
     return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
