@@ -227,7 +227,8 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - medium
      - tunectl's interval is a port; the bench runs short waits (NH = 4, T_DAC = 4), the loop alone with
        vtr loaded by the filter OTAs' vtune capacitance, ngspice's default trtol (note autotune-cpu)
-     - autotune bench at tt: 283 CPU-s against the 240 of the budget (signoff/pending auto_cpu)
+     - autotune bench at tt: 172 CPU-s alone, 221 CPU-s in the whole run of `.ci/run` at 2e2edb6, against
+       the 240 of the budget; the other corners and 0.5 MHz not timed yet (signoff/pending auto_corners)
    * - W5
      - Cutting the replica's ib alone forward-biases its wells
      - high

@@ -70,6 +70,10 @@ def fmt(v, nd=3):
 # (tools/datasheet.py): (label, bench, figure, unit, row or None for a recorded figure, corners,
 # significant digits, what was simulated).
 MODEL = "model/cirtri.sv against " + CHANNEL
+SC = "schematic tune_sc, extracted replica bdota"
+AUTO = "tunectl in d_cosim, schematic tune cells, extracted replica bdota; .ac on the channel at the code"
+LOGIC = "rtl/tunectl.sv in Icarus"
+FLOW = "tunectl routed on sky130hd (flow's figures; corners are Liberty corners)"
 PER_CORNER = [
     ("Midband gain at 1 kHz, fc at 10 kHz", "gain", "gain_db", "dB", "gain", CORNERS, 4, CHANNEL),
     ("Input-referred noise 10 Hz-10 kHz, electrodes included", "noise", "vn_uvrms", "uVrms", "noise", CORNERS, 3, CHANNEL),
@@ -98,6 +102,23 @@ PER_CORNER = [
     ("Model's cutoff against the transistors' (worst of three vt)", "model", "fc_err_pct", "%", "model_fc", CORNERS, 3, MODEL),
     ("vcm (the output common mode, for the ADC)", "gain", "vcm_v", "V", None, CORNERS, 3, CHANNEL),
     ("High-pass corner", "gain", "hp_hz", "Hz", None, CORNERS, 3, CHANNEL),
+    ("DAC monotonic over its 511 steps (1 = yes; project row)", "tune_dac", "dac_monotonic", "", "dac_monotonic", CORNERS, 3, "schematic tune_dac"),
+    ("Comparator: smallest input decided right in both polarities (project row)", "tune_cmp", "cmp_min_mv", "mV", "cmp_resolution", ["tt"], 3, "schematic tune_cmp"),
+    ("SC cell: integrator's signs either side of the balance (1 = right; project row)", "tune_sc", "sc_sign_ok", "", "sc_sign", ["tt"], 3, SC),
+    ("SC cell: the replica's mean dv against Cs's (project row)", "tune_sc", "sc_dv_err_pct", "%", "sc_dv", ["tt"], 3, SC),
+    ("SC cell: the replica's largest Vsb while waking", "tune_sc", "sc_rep_vsb_wake_v", "V", None, ["tt"], 3, SC),
+    ("Auto mode: cutoff after lock at fclk = 1 MHz, from fclk/100 (project row)", "autotune", "fc_err_pct", "%", "auto_fc10", ["tt"], 3, AUTO),
+    ("Auto mode: lock from rst_n, the bench's short waits", "autotune", "lock_ms", "ms", None, ["tt"], 3, AUTO),
+    ("Auto mode: lock from rst_n at tunectl's defaults (Icarus schedule)", "autotune", "lock_defaults_ms", "ms", None, ["tt"], 3, AUTO),
+    ("Auto mode: cutoff change for one code step at the locked code", "autotune", "step_pct", "%", None, ["tt"], 3, AUTO),
+    ("Auto mode: the autotune bench's CPU time", "autotune", "cpu_s", "s", None, ["tt"], 3, AUTO),
+    ("tunectl: failed checks of the logic bench (project row)", "tunectl", "tunectl_failures", "", "tunectl_logic", ["tt"], 3, LOGIC),
+    ("tunectl: unknown outputs after reset (project row)", "tunectl_reset", "tunectl_unknown_outputs", "", "tunectl_unknown", ["tt"], 3, LOGIC),
+    ("tunectl flow: routing violations (project row)", "tunectl_flow", "flow_drc_violations", "", "flow_drc", ["tt"], 3, FLOW),
+    ("tunectl flow: worst setup slack at the slow corner (project row)", "tunectl_flow", "flow_setup_slack_slow_ns", "ns", "flow_setup", ["tt"], 4, FLOW),
+    ("tunectl flow: worst hold slack at the fast corner (project row)", "tunectl_flow", "flow_hold_slack_fast_ns", "ns", "flow_hold", ["tt"], 3, FLOW),
+    ("tunectl flow: standard cells, fill and tap left out (project row)", "tunectl_flow", "flow_cells_logic", "", "flow_cells", ["tt"], 3, FLOW),
+    ("tunectl flow: logic power at tt, vector-less estimate", "tunectl_flow", "flow_power_tt_uw", "uW", None, ["tt"], 3, FLOW),
 ]
 
 
@@ -133,8 +154,13 @@ def main():
     rows = []
 
     for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
-        cells = ", ".join(f"{fmt(figure(bench, c, name), nd)} ({c})" for c in corners)
-        where = f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}"
+        if netlist in (LOGIC, FLOW):
+            # benches with no corners: one run, whatever corner signoff files it under
+            cells = f"{fmt(figure(bench, corners[0], name), nd)} (one run)"
+            where = f"{bench}, no corners"
+        else:
+            cells = ", ".join(f"{fmt(figure(bench, c, name), nd)} ({c})" for c in corners)
+            where = f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}"
         rows.append((label, cells, unit, where, netlist, row_status(row, status, stretch)))
     th = sample_figures("thd")
     rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
@@ -169,7 +195,7 @@ def main():
     rows.append(("bdota's layout: area; wiring capacitance", f"{fmt(ofig['bdota.area_um2'], 5)} um^2; {fmt(ofig['bdota.wiring_fF'])} fF",
                  "", f"signoff/bdota.toml (DRC {ota['checks']['drc']['status']}, LVS {ota['checks']['lvs']['status']})",
                  "layout", "recorded"))
-    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h %s"],
+    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h"],
                             capture_output=True, text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True, check=True).stdout.strip()
