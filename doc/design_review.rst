@@ -214,13 +214,13 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - An active integrator in tune_sc (virtual grounds, Ci = 0.985 pF a side, one CMFB owning its
        outputs); the strobe ends a phase 2
      - autotune bench prints the integrator at every strobe (it turns sign across the balance: -161.5 /
-       +164.9 mV at code 256, +0.35 / -0.61 mV at 373); rows sc_sign (tune_sc bench) at tt
+       +164.9 mV at code 256, +0.35 / -0.61 mV at 373); row sc_sign (tune_sc bench) at every corner
    * - W3
      - The replica and Cs see different dv (a 1 uA dv pair sags in each phase 1): fc 9 to 11% high
      - high
      - 22 pF across the dv pair, the replica's path taken apart from Cs's; the chop swap parked, so the
        replica's turn-round reaches neither side (note autotune-chop-transient)
-     - Row sc_dv at tt (tune_sc bench): 0.068%; autotune bench prints dv_mean_mv against dv_cs_mv (Cs's
+     - Row sc_dv at every corner (tune_sc bench): 0.068% at tt, 0.010 to 0.181% at the others (note autotune-corners-first-run); autotune bench prints dv_mean_mv against dv_cs_mv (Cs's
        charge per period, which also holds the virtual grounds' gap, note tune-sc-vg-gm-error)
    * - W4
      - The autotune run does not fit the CPU budget
