@@ -156,7 +156,7 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
        attempts on the spread: the CMFB references' match (V5), then the regulation amplifiers' top
        sources, which set most of the offset, 9x larger (untrimmed offset 71 to 32 mV); larger level
        shifters were tried and dropped (doc/notes/thd-vsb-mismatch.md)
-     - Project rows thd_mismatch and vsb_mismatch (thd bench, 30 samples, tt): thd_mismatch met, -43.4 dB worst; vsb_mismatch missed, 0.4051 V worst, 3 of 30 over (whole run of .ci/run at 6202c37; -43.1 dB and 0.4073 V in earlier whole runs): pending with its three recorded attempts (doc/notes/thd-vsb-mismatch.md); least pull-up headroom 0.080 V over the samples (whole run)
+     - Project rows thd_mismatch and vsb_mismatch (thd bench, 30 samples, tt): thd_mismatch met, -43.4 dB worst; vsb_mismatch missed, 0.4051 V worst, 3 of 30 over (whole run of .ci/run at 6202c37; -43.1 dB and 0.4073 V in earlier whole runs): pending with its three recorded attempts (doc/notes/thd-vsb-mismatch.md); least pull-up headroom 0.083 V over the samples (the same run)
    * - V5
      - The common-mode error under mismatch: 60.6 mV against the project row's 50 mV after two attempts
      - medium
