@@ -166,8 +166,9 @@ def main():
     fill("lock.sp", {"TCLK": f"{tclk:.6g}", "TRST": f"{trst:.6g}", "CVT": f"{c_vtr:.4g}", "STROBES": pwl,
                      "SAVE": " ".join(save), "TSTEP": f"{tclk / 50:.4g}", "TSTOP": f"{t_end:.6g}",
                      "TMAX": f"{tclk / 4:.4g}"}, path("lock_filled.sp"))
+    cpu_before = mb.cpu_seconds()
     mb.run_deck(path("lock_filled.sp"), {}, folder, header, netlist, "lock", CELLS)
-    cpu_lock = os.times().children_user + os.times().children_system
+    cpu_lock = mb.cpu_seconds() - cpu_before
     wave = read_wave(path("auto_wave.txt"))
     t = wave["time"]
     col = lambda name: column(wave, name)  # noqa: E731
@@ -260,8 +261,7 @@ def main():
     print(f"vsb_rep_v = {vsb:.4g}")
     print(f"vtr_c_pf = {c_vtr * 1e12:.4g}")
     print(f"cpu_lock_s = {cpu_lock:.1f}")
-    cpu = os.times()
-    print(f"cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+    print(f"cpu_s = {mb.cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - start:.1f}")
 
 

@@ -58,6 +58,12 @@ def env(name):
     return value
 
 
+def cpu_seconds():
+    """CPU time so far of this script and every simulator it has waited for."""
+    t = os.times()
+    return t.children_user + t.children_system + t.user + t.system
+
+
 def inline(path, seen=(), cells=CELLS):
     """The lines of a project deck file with its .include'd project files read in, $ROOT made the
     project's root, and the listed cells' own definitions left out (the netlist holds them)."""
@@ -218,8 +224,7 @@ def main():
     print(f"mb_noise_fit_worst_pct = {100 * worst:.2f}")
     for name, value in ex.read_params(params_path).items():
         print(f"mb_p_{name} = {value:.6g}")
-    cpu = os.times()
-    print(f"mb_cpu_s = {cpu.children_user + cpu.children_system + cpu.user + cpu.system:.1f}")
+    print(f"mb_cpu_s = {cpu_seconds():.1f}")
     print(f"mb_wall_s = {time.time() - start_wall:.1f}")
 
 
