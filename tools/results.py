@@ -152,10 +152,11 @@ def main():
     stretch = {r["name"] for r in limits["spec"] if r.get("stretch")}
     verdict = report["verdict"]
     rows = []
+    one_run = {b["name"] for b in tomllib.loads((ROOT / CONFIG).read_text()).get("bench", []) if "no_corners" in b}
 
     for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
-        if netlist in (LOGIC, FLOW):
-            # benches with no corners: one run, whatever corner signoff files it under
+        if bench in one_run:
+            # a bench with no_corners runs once, whatever corner signoff files it under
             cells = f"{fmt(figure(bench, corners[0], name), nd)} (one run)"
             where = f"{bench}, no corners"
         else:

@@ -17,10 +17,11 @@ RTL = "rtl/tunectl.sv"
 PARAMS = {"tt": "tests/cases/model/params_tt.txt"}
 PARAMS.update({c: f"tests/cases/tunectl/params_{c}.txt" for c in ("ss_hot", "ss_cold", "ff_cold", "ff_hot")})
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# (argument, top, source, figures it must print)
 BENCHES = [
-    ("tb_tunectl_model", "bench/tunectl/tb_tunectl_model.sv",
+    ("model", "tb_tunectl_model", "bench/tunectl/tb_tunectl_model.sv",
      ["tunectl_cases", "tunectl_failures"] + [f"tunectl_sar_code_{c}" for c in PARAMS]),
-    ("tb_tunectl_reset", "bench/tunectl/tb_tunectl_reset.sv", ["tunectl_unknown_outputs"]),
+    ("reset", "tb_tunectl_reset", "bench/tunectl/tb_tunectl_reset.sv", ["tunectl_unknown_outputs"]),
 ]
 
 
@@ -32,7 +33,7 @@ def main():
     out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "tunectl_bench")
     os.makedirs(out, exist_ok=True)
     pick = sys.argv[1:] or ["model", "reset"]
-    unknown = [w for w in pick if w not in ("model", "reset")]
+    unknown = [w for w in pick if w not in [b[0] for b in BENCHES]]
     if unknown:
         say(f"unknown bench {' '.join(unknown)} (model or reset)")
         return 2
@@ -42,8 +43,8 @@ def main():
             say(f"missing parameter file for {c}: {f}")
             ok = False
     plusargs = [f"+params_{c}={os.path.join(ROOT, f)}" for c, f in PARAMS.items()]
-    for name, src, need in BENCHES:
-        if name.rsplit("_", 1)[1] not in pick:
+    for key, name, src, need in BENCHES:
+        if key not in pick:
             continue
         vvp = os.path.join(out, f"{name}.vvp")
         say(f"iverilog -g2012 {RTL} {src}")
@@ -54,7 +55,7 @@ def main():
             ok = False
             continue
         say(f"vvp -n {name}.vvp")
-        ran = subprocess.run(["vvp", "-n", vvp] + (plusargs if name == "tb_tunectl_model" else []),
+        ran = subprocess.run(["vvp", "-n", vvp] + (plusargs if key == "model" else []),
                              cwd=out, capture_output=True, text=True)
         with open(os.path.join(out, f"{name}.log"), "w") as log:
             log.write(ran.stdout + ran.stderr)
