@@ -18,7 +18,7 @@ top of the DAC's span; ss_cold at 350 to 351), and then signoff's 10-minute limi
 channel's .ac: at ss_hot the operating point of the second code fell into dynamic gmin stepping after
 `alterparam` and `reset`, which did not end.
 
-**CPU.** Each ff run took 321 to 331 CPU-s (285 to 288 CPU-s of lock transient, against 135 at tt alone),
+**CPU.** Each ff run took 321 to 331 CPU-s (285 to 288 CPU-s up to the end of the lock transient, the vtune-load deck and the Icarus runs included; 135 at tt alone),
 over the 240 CPU-s of the budget (design review W4); the ss runs' lock transients took longer still.
 
 **Next.** The .ac's operating point at ss: start each code from the previous code's operating point
