@@ -20,7 +20,7 @@ corner every 0.1 ns over the first 15 ns of each strobe keeps the step short the
 
 **Within the budget at tt.** On the same deck the autotune bench took 172 CPU-s run alone
 (`signoff sim signoff/cirtri.toml autotune --corner tt`: 135 CPU-s up to the end of the lock transient, 174 s wall) and
-221 CPU-s inside the whole run of `.ci/run` on a clean clone at commit 2e2edb6 (189 CPU-s of lock
+221 CPU-s inside the whole run of `.ci/run` on a clean clone at commit 2e2edb6 (189 CPU-s up to the end of the lock
 transient, eight runs sharing the cores), against the 240 CPU-s of the budget. The 283 CPU-s recorded
 before came from an earlier whole run under the same sharing; the margin is thin, and the other corners
 and 0.5 MHz (twice the lock transient) are not timed yet.
