@@ -5,8 +5,9 @@ One row for each finding of the design reviews: the review of the plan (Cirtri d
 R10), the second review of the plan (filed as an issue: three cases, S1 to S3) and the review of the
 first cut (Cirtri design review, "Review of the first cut", V1 to V7) the review of the drawn OTA
 (Cirtri design review, "Review of the drawn OTA", L1) and the review of the auto-mode plan (Cirtri design
-review, "Review of the auto-mode plan", W1 to W8, auto mode brought up at tt so far). Each row gives the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it with its result now.
+review, "Review of the auto-mode plan", W1 to W8, auto mode brought up at tt so far) and the review of the
+documents (filed as an issue: D1). Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it with its result now.
 
 Severity: **high**, a row of the specification fails or the channel does not work in that case;
 **medium**, a row passes by less than known effects take, or holds only on a nominal circuit;
@@ -254,3 +255,9 @@ table. Where a run is named otherwise, it is a ``signoff sim`` of one bench.
      - The clock-loss one-shot in tune_sc drops rep_on about 11 us after sc_clk stops; clamped high and
        locked low at a clamp; reset code mid-span (256)
      - tune_sc bench at tt: one-shot 11.2 us; the power bench in auto mode: signoff/pending auto_power
+   * - D1
+     - Tracking's dead band (first integration after a wake reads low) held a cooled chip's cutoff over
+       5% above fclk/100
+     - medium
+     - None: the specification sets auto mode no figure; README and datasheet say so
+     - None: autotune runs only the approximation

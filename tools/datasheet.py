@@ -15,22 +15,11 @@ import sys
 import tomllib
 
 import area
-from results import (CHANNEL, CORNERS, OTA_RUN, PER_CORNER, ROOT, RUN, check_inputs, figure, figures_of, fmt,
-                     row_status, sample_figures)
+from results import (CHANNEL, CORNERS, OTA_RUN, PER_CORNER, ROOT, RUN, UNJUDGED, check_inputs, figure, figures_of,
+                     fmt, limit_text, row_status, sample_figures, unjudged)
 
 SHEET = ROOT / "doc/datasheet.md"
 TRANSISTORS = "transistors: " + CHANNEL
-
-
-def limit_text(row):
-    if row is None:
-        return "recorded"
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
 def main():
@@ -38,7 +27,8 @@ def main():
     check_inputs(report, "build/signoff/cirtri")
     status = {i["name"]: i["status"] for i in report["checks"]["spec"]["items"]}
     limits = tomllib.loads((ROOT / "signoff/cirtri.limits.toml").read_text())
-    rows = {r["name"]: r for r in limits["spec"]}
+    limits_spec = {r["name"]: r for r in limits["spec"]}
+    rows = dict(limits_spec)
     rows.update({r["name"]: r for r in tomllib.loads((ROOT / "signoff/cirtri.toml").read_text()).get("spec", [])})
     verdict = report["verdict"]
     parts = {}
@@ -62,7 +52,8 @@ def main():
     head = ["Made by `python3 tools/datasheet.py` from a whole `signoff run signoff/cirtri.toml` (verdict: "
             f"{verdict}) of the sources at commit {commit} (make test; the run's inputs are checked against the "
             "tree); each bench's log under build/signoff/cirtri/spec/BENCH/CORNER. Source: " + TRANSISTORS + ", "
-            "unless the row says model. Status is signoff's for the row.", "",
+            "unless the row says model. Status is signoff's for the row, or, where no row judges a figure that a "
+            "limit of the specification bounds, whether the figure meets it.", "",
             "| figure | limit | unit | " + " | ".join(CORNERS) + " | bench | source | status |",
             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     body = []
@@ -71,8 +62,10 @@ def main():
     for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
         cells = [fmt(figure(bench, c, name), nd) if c in corners else "-" for c in CORNERS]
         source = "transistors: " + netlist if netlist == CHANNEL else netlist
-        body.append(f"| {label} | {limit_text(rows.get(row))} | {unit} | " + " | ".join(cells)
-                    + f" | {bench} | {source} | {row_status(row, status, stretch)} |")
+        lim, st = limit_text(rows.get(row)), row_status(row, status, stretch)
+        if (bench, name) in UNJUDGED:
+            lim, st = unjudged(bench, name, [figure(bench, c, name) for c in corners], limits_spec)
+        body.append(f"| {label} | {lim} | {unit} | " + " | ".join(cells) + f" | {bench} | {source} | {st} |")
 
     th = sample_figures("thd")
     cm = sample_figures("cmrr")

@@ -107,7 +107,7 @@ PER_CORNER = [
     ("SC cell: integrator's signs either side of the balance (1 = right; project row)", "tune_sc", "sc_sign_ok", "", "sc_sign", CORNERS, 3, SC),
     ("SC cell: the replica's mean dv against Cs's (project row)", "tune_sc", "sc_dv_err_pct", "%", "sc_dv", CORNERS, 3, SC),
     ("SC cell: the replica's largest Vsb while waking", "tune_sc", "sc_rep_vsb_wake_v", "V", None, CORNERS, 3, SC),
-    ("Auto mode: cutoff after lock at fclk = 1 MHz, from fclk/100 (project row)", "autotune", "fc_err_pct", "%", "auto_fc10", ["tt"], 3, AUTO),
+    ("Auto mode: cutoff right after the approximation at fclk = 1 MHz, the bench's NH = 4 and T_DAC = 4, from fclk/100 (project row)", "autotune", "fc_err_pct", "%", "auto_fc10", ["tt"], 3, AUTO),
     ("Auto mode: lock from rst_n, the bench's short waits", "autotune", "lock_ms", "ms", None, ["tt"], 3, AUTO),
     ("Auto mode: lock from rst_n at tunectl's defaults (Icarus schedule)", "autotune", "lock_defaults_ms", "ms", None, ["tt"], 3, AUTO),
     ("Auto mode: cutoff change for one code step at the locked code", "autotune", "step_pct", "%", None, ["tt"], 3, AUTO),
@@ -120,6 +120,34 @@ PER_CORNER = [
     ("tunectl flow: standard cells, fill and tap left out (project row)", "tunectl_flow", "flow_cells_logic", "", "flow_cells", ["tt"], 3, FLOW),
     ("tunectl flow: logic power at tt, vector-less estimate", "tunectl_flow", "flow_power_tt_uw", "uW", None, ["tt"], 3, FLOW),
 ]
+
+
+# Figures that a limit of the specification bounds but no row of the run judges yet: (bench, figure) ->
+# (the specification's row whose limit applies, the key that stands for it in signoff/pending).
+UNJUDGED = {("tune_sc", "sc_rep_vsb_wake_v"): ("vsb", "auto_vsb")}
+
+
+def limit_text(row):
+    if row is None:
+        return "recorded"
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def unjudged(bench, name, values, spec_rows):
+    """The limit of the specification that bounds a figure no row judges, and whether the figures meet
+    it: (limit, 'met' or 'not met'). Its pending key must stand in signoff/pending."""
+    row, key = UNJUDGED[(bench, name)]
+    pending = [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
+    if key not in pending:
+        raise SystemExit(f"results: {bench}.{name} is judged by no row and signoff/pending has no {key}")
+    lim = spec_rows[row]
+    met = all(("max" not in lim or v <= lim["max"]) and ("min" not in lim or v >= lim["min"]) for v in values)
+    return limit_text(lim) + " (specification)", "met" if met else "not met"
 
 
 def row_status(row, status, stretch):
@@ -150,6 +178,7 @@ def main():
     status = {i["name"]: i["status"] for i in report["checks"]["spec"]["items"]}
     limits = tomllib.loads((ROOT / "signoff/cirtri.limits.toml").read_text())
     stretch = {r["name"] for r in limits["spec"] if r.get("stretch")}
+    spec_rows = {r["name"]: r for r in limits["spec"]}
     verdict = report["verdict"]
     rows = []
     one_run = {b["name"] for b in tomllib.loads((ROOT / CONFIG).read_text()).get("bench", []) if "no_corners" in b}
@@ -162,7 +191,10 @@ def main():
         else:
             cells = ", ".join(f"{fmt(figure(bench, c, name), nd)} ({c})" for c in corners)
             where = f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}"
-        rows.append((label, cells, unit, where, netlist, row_status(row, status, stretch)))
+        st = row_status(row, status, stretch)
+        if (bench, name) in UNJUDGED:
+            st = ", ".join(unjudged(bench, name, [figure(bench, c, name) for c in corners], spec_rows))
+        rows.append((label, cells, unit, where, netlist, st))
     th = sample_figures("thd")
     rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
                  "dB", "thd, tt, fixed seeds", CHANNEL, status.get("thd_mismatch", "-")))
@@ -205,7 +237,8 @@ def main():
     lines = [f"Made by `python3 tools/results.py` from a whole `signoff run {CONFIG}` (verdict: {verdict}) "
              f"and `signoff run signoff/bdota.toml` (verdict: {ota['verdict']}) at commit {commit}; "
              "transistors: the netlist column says which blocks are extracted from layout and which schematic; "
-             "status is signoff's for the row.", "",
+             "status is signoff's for the row, or, where no row judges a figure that a limit of the specification "
+             "bounds, that limit and whether the figure meets it.", "",
              "| Figure | Value (corner) | Unit | Bench, corners | Netlist | Status |", "|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(r) + " |" for r in rows]
     table = "\n".join(lines)
