@@ -60,11 +60,12 @@ def main():
 
     stretch = {name for name, r in rows.items() if r.get("stretch")}
     for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
-        cells = [fmt(figure(bench, c, name), nd) if c in corners else "-" for c in CORNERS]
+        vals = {c: figure(bench, c, name) for c in corners}
+        cells = [fmt(vals[c], nd) if c in vals else "-" for c in CORNERS]
         source = "transistors: " + netlist if netlist == CHANNEL else netlist
         lim, st = limit_text(rows.get(row)), row_status(row, status, stretch)
         if (bench, name) in UNJUDGED:
-            lim, st = unjudged(bench, name, [figure(bench, c, name) for c in corners], limits_spec)
+            lim, st = unjudged(bench, name, list(vals.values()), limits_spec)
         body.append(f"| {label} | {lim} | {unit} | " + " | ".join(cells) + f" | {bench} | {source} | {st} |")
 
     th = sample_figures("thd")

@@ -186,14 +186,16 @@ def main():
     for label, bench, name, unit, row, corners, nd, netlist in PER_CORNER:
         if bench in one_run:
             # a bench with no_corners runs once, whatever corner signoff files it under
-            cells = f"{fmt(figure(bench, corners[0], name), nd)} (one run)"
+            vals = [figure(bench, corners[0], name)]
+            cells = f"{fmt(vals[0], nd)} (one run)"
             where = f"{bench}, no corners"
         else:
-            cells = ", ".join(f"{fmt(figure(bench, c, name), nd)} ({c})" for c in corners)
+            vals = [figure(bench, c, name) for c in corners]
+            cells = ", ".join(f"{fmt(v, nd)} ({c})" for c, v in zip(corners, vals))
             where = f"{bench}, {', '.join(corners) if len(corners) < 5 else 'all five corners'}"
         st = row_status(row, status, stretch)
         if (bench, name) in UNJUDGED:
-            st = ", ".join(unjudged(bench, name, [figure(bench, c, name) for c in corners], spec_rows))
+            st = ", ".join(unjudged(bench, name, vals, spec_rows))
         rows.append((label, cells, unit, where, netlist, st))
     th = sample_figures("thd")
     rows.append(("THD, 0.5 Vpp out, worst sample (project row)", f"{fmt(max(f['thd_db'] for f in th))} (worst of {len(th)})",
